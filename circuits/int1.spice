@@ -1,0 +1,95 @@
+* ==========================================================================
+* int1.spice  chopped first integrator with DAC and trim
+* ==========================================================================
+* Cs1 is four 500 fF units a side that sample u in phi1 and act as the
+* 5-level DAC in phi2, so x1 gains (u - y) each cycle with a1 = Cs1/Cf1 = 1.
+* Cf1 is drawn from the same units to hold the ratio. The summing node SP
+* drives the inverting input, so OUTP rises with INP.
+
+.subckt int1 VDD VSS IBN INP INN VCM VCMI VREFP VREFN VTP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ D0 D1 D2 D3 D0B D1B D2B D3B P1 P1B P1D P1DB P2 P2B P2D P2DB CHA CHB RST CAL OUTP OUTN
+
+* input select and DAC decode
+XCI   CAL  VSS VSS VDD VDD calb sky130_fd_sc_hd__inv_1
+XRI   RST  VSS VSS VDD VDD rstb sky130_fd_sc_hd__inv_1
+XSI   P1DB CAL  VSS VSS VDD VDD sin  sky130_fd_sc_hd__nor2_1
+XSIB  sin  VSS VSS VDD VDD sinb sky130_fd_sc_hd__inv_1
+XSC   P1DB calb VSS VSS VDD VDD scal sky130_fd_sc_hd__nor2_1
+XSCB  scal VSS VSS VDD VDD scalb sky130_fd_sc_hd__inv_1
+XA0  P2DB D0B VSS VSS VDD VDD a0  sky130_fd_sc_hd__nor2_1
+XB0  P2DB D0  VSS VSS VDD VDD b0  sky130_fd_sc_hd__nor2_1
+XA0I a0 VSS VSS VDD VDD a0b sky130_fd_sc_hd__inv_1
+XB0I b0 VSS VSS VDD VDD b0b sky130_fd_sc_hd__inv_1
+XA1  P2DB D1B VSS VSS VDD VDD a1  sky130_fd_sc_hd__nor2_1
+XB1  P2DB D1  VSS VSS VDD VDD b1  sky130_fd_sc_hd__nor2_1
+XA1I a1 VSS VSS VDD VDD a1b sky130_fd_sc_hd__inv_1
+XB1I b1 VSS VSS VDD VDD b1b sky130_fd_sc_hd__inv_1
+XA2  P2DB D2B VSS VSS VDD VDD a2  sky130_fd_sc_hd__nor2_1
+XB2  P2DB D2  VSS VSS VDD VDD b2  sky130_fd_sc_hd__nor2_1
+XA2I a2 VSS VSS VDD VDD a2b sky130_fd_sc_hd__inv_1
+XB2I b2 VSS VSS VDD VDD b2b sky130_fd_sc_hd__inv_1
+XA3  P2DB D3B VSS VSS VDD VDD a3  sky130_fd_sc_hd__nor2_1
+XB3  P2DB D3  VSS VSS VDD VDD b3  sky130_fd_sc_hd__nor2_1
+XA3I a3 VSS VSS VDD VDD a3b sky130_fd_sc_hd__inv_1
+XB3I b3 VSS VSS VDD VDD b3b sky130_fd_sc_hd__inv_1
+
+* sampling and DAC units
+XU0P VDD VSS INP VCM VREFP VREFN TOPP sin sinb scal scalb a0b b0 dacunit   $ unit 0, positive side
+XU0N VDD VSS INN VCM VREFP VREFN TOPN sin sinb scal scalb b0b a0 dacunit
+XU1P VDD VSS INP VCM VREFP VREFN TOPP sin sinb scal scalb a1b b1 dacunit   $ unit 1, positive side
+XU1N VDD VSS INN VCM VREFP VREFN TOPN sin sinb scal scalb b1b a1 dacunit
+XU2P VDD VSS INP VCM VREFP VREFN TOPP sin sinb scal scalb a2b b2 dacunit   $ unit 2, positive side
+XU2N VDD VSS INN VCM VREFP VREFN TOPN sin sinb scal scalb b2b a2 dacunit
+XU3P VDD VSS INP VCM VREFP VREFN TOPP sin sinb scal scalb a3b b3 dacunit   $ unit 3, positive side
+XU3N VDD VSS INN VCM VREFP VREFN TOPN sin sinb scal scalb b3b a3 dacunit
+
+* top-plate switches
+XTP1 TOPP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2.3 pF to VCMI in 1 ns
+XTN1 TOPN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTP2 TOPP P2 SP   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.4 kohm, small beside the OTA's settling
+XTN2 TOPN P2 SN   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* trim
+XTRIM VDD VSS TOPP TOPN VTP VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 P1D P1DB P2D P2DB trimdac
+
+* integrating capacitors
+XFP0 SP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66   $ Cf1 = 4 Cs1 units, 2 pF
+XFP1 SP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XFP2 SP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XFP3 SP OUTP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XFN0 SN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XFN1 SN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XFN2 SN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XFN3 SN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* reset
+XRS  SP   RST  SN   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XROn OUTP RST  OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XROp OUTP rstb OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ outputs near VCM, both devices needed
+
+* amplifier
+XOTA VDD VSS IBN SN SP OUTP OUTN VCM P1 P1B P2 P2B CHA CHB ota1
+
+* wire estimates
+CWSP  SP   VSS 20f
+CWSN  SN   VSS 20f
+CWTP  TOPP VSS 40f   $ with the Cs1 top-plate routing
+CWTN  TOPN VSS 40f
+CWOP  OUTP VSS 20f
+CWON  OUTN VSS 20f
+
+.ends int1
+
+* --------------------------------------------------------------------------
+* one 500 fF unit: input or VCM in phi1d, VREFP or VREFN in phi2d
+* --------------------------------------------------------------------------
+.subckt dacunit VDD VSS IN VCM VREFP VREFN TOP SIN SINB SCAL SCALB HIGHB LOW
+XC   TOP bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66                                                  $ 500 fF, sigma(dC/C) 0.03%
+XIN  bot SIN   IN    VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 9 kohm with the pfet at ss_cold, 0.3 to 1.3 V
+XIP  bot SINB  IN    VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCN  bot SCAL  VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCP  bot SCALB VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRP  bot HIGHB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 2 kohm at VREFP
+XRN  bot LOW   VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 1 kohm at VREFN
+CWB  bot VSS 15f   $ bottom plate to substrate
+.ends dacunit

@@ -1,0 +1,51 @@
+# ==========================================================================
+# trim.py  input-referred figures of the trim DAC sweep
+# ==========================================================================
+"""Steps, span and untrimmed offset from the offset measured at each code."""
+
+import math
+from pathlib import Path
+
+CODES = 32
+MIDDLE = 15.5
+
+
+def read_sweep(path):
+    """{code: offset in volts} from the two-column file that the trimdac bench writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    if not lines or lines[0].split() != ["code", "offset_v"]:
+        raise ValueError(f"{path}: the header is not 'code offset_v'")
+    offsets = {}
+    for line in filter(str.strip, lines[1:]):
+        words = line.split()
+        try:
+            code, offset = int(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}: unreadable line {line!r}") from None
+        if len(words) != 2 or not math.isfinite(offset) or code in offsets:
+            raise ValueError(f"{path}: bad line {line!r}")
+        offsets[code] = offset
+    return offsets
+
+
+def figures(offsets):
+    """Input-referred figures of a full sweep, in volts.
+
+    A higher code must raise the offset, so a negative step is a
+    non-monotonic one. The untrimmed offset lies half-way between the two
+    middle codes, where the trim adds nothing.
+    """
+    if sorted(offsets) != list(range(CODES)):
+        raise ValueError(f"a sweep needs each of the codes 0 to {CODES - 1} once")
+    values = [offsets[code] for code in range(CODES)]
+    steps = [upper - lower for lower, upper in zip(values, values[1:])]
+    untrimmed = (offsets[math.floor(MIDDLE)] + offsets[math.ceil(MIDDLE)]) / 2
+    return {
+        "step_min": min(steps),
+        "step_max": max(steps),
+        "span": min(values[-1] - untrimmed, untrimmed - values[0]),
+        "untrimmed": untrimmed,
+    }
