@@ -1,8 +1,10 @@
-* trimdac: first integrator with the input shorted, offset at each trim code
+trimdac  first integrator offset at each trim code
+* ==========================================================================
+* trimdac.sp  first integrator offset at each trim code
+* ==========================================================================
 .include ../circuits/int1.spice
 
 .param tclk=976.5625n
-.param b0=0 b1=0 b2=0 b3=0 b4=1
 
 vdd  vdd 0 {vdd}
 vex  vex 0 {vdd}
@@ -44,13 +46,22 @@ vd1b d1b 0 0
 vd2b d2b 0 {vdd}
 vd3b d3b 0 {vdd}
 
-* trim code, reset for two cycles, input shorted
-vt0 trim0 0 {b0 * vdd}
-vt1 trim1 0 {b1 * vdd}
-vt2 trim2 0 {b2 * vdd}
-vt3 trim3 0 {b3 * vdd}
-vt4 trim4 0 {b4 * vdd}
-vrst rst 0 pwl(0 {vdd} 2.1u {vdd} 2.102u 0)
+* --------------------------------------------------------------------------
+* Trim code, reset and input short
+* --------------------------------------------------------------------------
+* The first six cycles are one reset, while the output common mode settles
+* from the power-up operating point. Each code then gets a reset cycle and
+* two integration cycles, one of each chopper state. Controls change 20 ns
+* after a rising clock edge, while int1 samples.
+.param tcode = {3 * tclk}
+.param tfirst = {120n + 6 * tclk}
+vt0 trim0 0 pulse(0 {vdd} {tfirst - tclk + 1 * tcode} 2n 2n {1 * tcode - 2n} {2 * tcode})
+vt1 trim1 0 pulse(0 {vdd} {tfirst - tclk + 2 * tcode} 2n 2n {2 * tcode - 2n} {4 * tcode})
+vt2 trim2 0 pulse(0 {vdd} {tfirst - tclk + 4 * tcode} 2n 2n {4 * tcode - 2n} {8 * tcode})
+vt3 trim3 0 pulse(0 {vdd} {tfirst - tclk + 8 * tcode} 2n 2n {8 * tcode - 2n} {16 * tcode})
+vt4 trim4 0 pulse(0 {vdd} {tfirst - tclk + 16 * tcode} 2n 2n {16 * tcode - 2n} {32 * tcode})
+vrst rst 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 2n} 0 {tfirst + 2 * tclk} 0
++ {tfirst + 2 * tclk + 2n} {vdd} {tfirst + tcode} {vdd}) r={tfirst}
 vcal cal 0 {vdd}
 
 xint vdd 0 ib1 inp inn vcm vcmi vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
@@ -60,31 +71,26 @@ xint vdd 0 ib1 inp inn vcm vcmi vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
 cl1p x1p 0 420f
 cl1n x1n 0 420f
 
-* x1 at the end of phi1 in cycles 3 and 11, so the chopper is in the same state
+* --------------------------------------------------------------------------
+* Offset at each code
+* --------------------------------------------------------------------------
+* x1 is read at the end of phi1 after the reset, and at the end of phi2 two
+* integrations later, just ahead of the next reset.
 .control
 set noaskquit
-echo "code offset_v" > trimdac.dat
 save v(x1p) v(x1n)
+tran 10n 99.9u
+let x1 = v(x1p) - v(x1n)
+echo "code offset_v" > trimdac.dat
 let code = 0
 while code < 32
-  let bit0 = code - 2 * floor(code / 2)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit2 = floor(code / 4) - 2 * floor(code / 8)
-  let bit3 = floor(code / 8) - 2 * floor(code / 16)
-  let bit4 = floor(code / 16)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  alterparam b4 = $&bit4
-  reset
-  tran 10n 11.4u
-  let x1 = v(x1p) - v(x1n)
-  meas tran x1a find x1 at=3.469u
-  meas tran x1b find x1 at=11.282u
-  let offset = (x1b - x1a) / 8
+  let edge = 100n + (6 + 3 * code) * 976.5625n
+  let ta = edge + 0.45 * 976.5625n
+  let tb = edge + 1.95 * 976.5625n
+  meas tran x1a find x1 at=$&ta
+  meas tran x1b find x1 at=$&tb
+  let offset = (x1b - x1a) / 2
   echo "$&code $&offset" >> trimdac.dat
-  destroy all
   let code = code + 1
 end
 .endc

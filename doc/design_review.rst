@@ -1,0 +1,110 @@
+.. ==========================================================================
+.. design_review.rst  review findings and the runs that cover them
+.. ==========================================================================
+
+=====================
+lodrift design review
+=====================
+
+1 Findings
+==========
+
+The architecture was reviewed before design work by reviewers who had only
+the specification, the plan and the locked limits. Each finding below was
+shown with a failing case, and the plan was fixed before any circuit was
+drawn. Findings S1 and S2 come from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 16 25 26
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ota2 is not chopped. After the integrator reset of a calibration
+       window int2 integrates its offset 128 times, so a decision reads
+       Vos2/63.5 as input offset. A 5 to 10 mV Vos2 at ss_cold moves the
+       trimmed residual to 280 to 365 uV, and a model without an int2
+       offset would pass a failing part.
+     - blocks offset_trimmed and offset_trimmed_mc
+     - ota2 pair sized for sigma(Vos2) of 1 mV or less. The model carries
+       the offsets of ota2, sumamp and each comparator from block runs.
+     - stab_ota2 prints the pair's sigma(Vos2) at every corner. The calib
+       bench at every corner and over 20 seeds is not built yet and is
+       listed in signoff/pending.
+   * - R2
+     - The bridge was excited from VDD, so its 0.65 mW landed in the
+       supply power, which read 1.28 mW against 1.1 mW.
+     - blocks power
+     - The bridge has its own excitation source at the VDD voltage.
+     - dcmean, row power at tt. Only the IP's VDD pin is measured.
+   * - R3
+     - Adjacent taps of a 16-segment ladder are 62.5 mV apart, so the trim
+       LSB would be 1.25 mV against the 400 uV step limit.
+     - blocks trim_step
+     - The two segments next to VCM are split into five 12.5 mV pieces, so
+       VT is 12.5 mV and the LSB 250 uV with 10 fF units.
+     - trimdac, rows trim_step, trim_span and trim_monotonic at every
+       corner.
+   * - R4
+     - At ss_hot with high caps the first integrator sees 2.18 pF, and a
+       two-pole response at beta x GBW = 4.1 MHz needs 405 to 430 ns.
+     - settling margin below zero
+     - gm1 of at least 160 uS and 12 uA slew current a side at ss_hot.
+     - settle, row settling at every corner. The run on the extracted core
+       is listed in signoff/pending.
+   * - R5
+     - ota1 stability was checked in the integration network only. In
+       integrator reset beta is 1 and the margin falls to about 45 degrees.
+     - blocks pm_ota1 in use
+     - Each stability bench prints the worst margin over every network its
+       amplifier meets.
+     - stab_ota1, stab_ota2 and stab_sum at every corner.
+   * - R6
+     - An outer comparator built as a differential-difference pair steers
+       fully at about 0.21 V at ss_cold, so it has no gain at its own
+       0.375 V threshold.
+     - blocks dc_transfer_tt and sndr
+     - Each comparator subtracts its threshold by switched capacitors ahead
+       of the gain.
+     - cmp_threshold at each threshold +/-5 mV, project rows cmp_errors
+       and cmp_delay at every corner, and dc_transfer_tt at +/-0.75 FS.
+   * - R7
+     - At 0.8 V and ss_cold the mid-rail switches have almost no overdrive
+       (nfet_01v8_lvt near 0.65 V and pfet_01v8_lvt near 0.85 V threshold).
+     - may block dc_mean at ss_cold
+     - Mid-rail switches are transmission gates sized to settle 10 tau in
+       468 ns at their lowest conductance over 0.3 to 1.3 V, bridge
+       included.
+     - switch, project row switch_taus at every corner. The crossing runs
+       are listed in signoff/pending.
+   * - R8
+     - 28 whole-modulator runs of an unmeasured 8 minutes each did not fit
+       the 30 minute CI aim.
+     - misses the CI aim
+     - startup is read from the dcmean runs, and the agreement row runs at
+       +0.5 FS alone.
+     - The CPU time of each bench is taken from the sign-off report of the
+       CI run.
+   * - S1
+     - The DC inputs at the corners (-0.5, 0, +0.5 FS) are exact output
+       levels midway between thresholds. A loop left open by summer
+       switches that do not conduct at ss_cold gives y = Q5(u) and a mean
+       error near zero there, while 0.35 FS would read 0.5.
+     - hides an open loop at the corners
+     - An input away from every level and threshold (0.35 FS) runs at
+       every corner under the same limits.
+     - dcmean, project row dc_mean_offlevel at every corner. The agreement
+       at 0.35 FS waits for the model and is listed in signoff/pending.
+   * - S2
+     - The settling row judges the schematic OTA, while the specification
+       asks for the extracted one. Layout capacitance that lowers the
+       bandwidth by 10% can move a 395 ns schematic figure to about 430 ns.
+     - settling unproven after extraction
+     - settle and stab_ota1 run on the extracted ota1 core in a
+       configuration of kind analog, under the same limits, and the model
+       takes its ota1 parameters from that netlist.
+     - Not built yet (the core is not drawn). Listed in signoff/pending.
