@@ -155,8 +155,8 @@ echo "ocm_err_mv = $&ocm_mv"
 * offset from the kit's threshold mismatch
 * Each unit draws its own threshold with sigma = A/sqrt(W L), and its
 * share reaches the input through its gm over the gm of its input side.
-* A fixed-seed Monte Carlo of 40 copies with mismatch on agreed within
-* its own sampling error.
+* Fixed-seed Monte Carlo runs at tt with mismatch on (40 copies seed 1,
+* 80 copies seed 2) gave 0.66 and 0.77 mV, so the estimate is pessimistic.
 let gmia = @m.xol.xamp.xmia1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmia2.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmia3.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmia4.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gmib = @m.xol.xamp.xmib1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmib2.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmib3.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmib4.msky130_fd_pr__pfet_01v8_lvt[gm]
 let vos2 = 0

@@ -1,0 +1,149 @@
+.. ==========================================================================
+.. failures.rst  design failures met and their fixes
+.. ==========================================================================
+
+===========================
+lodrift design failure log
+===========================
+
+Each failure below was seen in a run of the named bench at the named corner
+on the schematic. The fix is in the circuit or bench as it stands now.
+
+1 First integrator and ota1
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - Netlist rejected for a repeated device name
+     - Two devices of the input pair shared one name after a copy.
+     - Unique names for every unit.
+     - stab_ota1, tt
+   * - Bias levels far from their targets
+     - The resistors were sized for 2 kohm/sq, while res_high_po_0p35
+       reads about 325 ohm/sq plus about 680 ohm at each end.
+     - Lengths recomputed for 325 ohm/sq, six times longer.
+     - stab_ota1, tt
+   * - Fold sink current off its mirror ratio
+     - The 2 um wide bias device and the wide sinks differ by the
+       narrow-width threshold shift.
+     - Bias device at L = 4 um, matched to the sinks.
+     - stab_ota1, all corners
+   * - Output common mode low
+     - Channel-length modulation of the load replica against the loads.
+     - Replica sized for the loads at a source-drain voltage of 0.3 V.
+     - stab_ota1, tt
+   * - Operating point lost in the loop-gain bench
+     - Resistive servos loaded by switch leakage.
+     - The servos act through 1 GH inductors, open above a few hertz.
+     - stab_ota1, ss_hot
+   * - Unchopped load offset too large
+     - Small PMOS loads. The output chopper does not cover them.
+     - 32/2 um loads, sigma(Vos) 1.2 mV.
+     - stab_ota1, tt
+   * - DC gain and current spread over corners
+     - Short fold sinks.
+     - Sinks 21 um wide and 4 um long.
+     - stab_ota1, all corners
+   * - Integrator output stuck near VDD for ten cycles after power-up,
+       trim span 2.9 mV against 3.5 mV
+     - The operating point leaves CMC at ground. Its nfet switches could
+       not pass more than about 1 V, so the common-mode feedback recovered
+       slowly, and the trim runs measured an OTA out of saturation.
+     - Transmission gates on the CMC side of the common-mode feedback. The
+       span became 3.88 mV.
+     - trimdac, tt
+
+2 Trim DAC
+==========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - Trim DAC running backwards, -247 uV a code
+     - The level muxes were wired so that a set bit sampled VTN on the
+       positive side.
+     - Mux selects swapped, so that a set bit samples VTP.
+     - trimdac, tt
+   * - Trim sweep timed out after 15 minutes
+     - A time step of 1 ns also sets ngspice's largest step, and 32 runs
+       from power-up repeat the start-up each time.
+     - Time step 10 ns, and one transient that steps the code every three
+       cycles with an integrator reset. The sweep takes 3.6 minutes.
+     - trimdac, tt
+
+3 Second-integrator OTA
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - sigma(Vos2) 1.84 mV from a 70 um^2 pair
+     - The kit gives pfet_01v8_lvt a mismatch coefficient of 10.9 mV um.
+       pfet_01v8 (5.9 mV um) would fit 70 um^2, but its VSG of 1.12 to
+       1.20 V at ss_cold leaves the tail no room at 1.6 V.
+     - pfet_01v8_lvt pair of 320 um^2 a side.
+     - stab_ota2, tt
+   * - sigma(Vos2) 1.01 mV
+     - Loads (0.45 mV) and sinks (0.30 mV) added to the pair's 0.86 mV.
+     - Pair at a higher gm/ID, 8/8 um loads and 20 um long sinks, 0.88 mV.
+     - stab_ota2, tt
+   * - Output common mode 51 mV low
+     - A 7 um sink against a 2 um replica carried 8 uA in place of 7 uA,
+       from the narrow-width effect.
+     - Sinks built from copies of the replica unit, -1.5 to -12.4 mV.
+     - stab_ota2, all corners
+   * - Netlist rejected for nfet_01v8 at L = 24 um
+     - The kit's binned model stops at L = 20 um.
+     - L = 20 um.
+     - stab_ota2, tt
+   * - Bias levels out of range at ss_cold and ss_hot
+     - The IBN pin sat at 0.215 V at ss_cold, and at ss_hot the PMOS
+       cascode had 0.18 V across it.
+     - Cascode resistor cut to 22 kohm and the diode back to 32/2 um.
+     - stab_ota2, ss_cold and ss_hot
+
+4 Summing amplifier
+===================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - DC gain 51.6 dB at ss_hot
+     - Regular nfet loads left the input pair 0.23 V of source-drain
+       voltage, and an lvt pair at L = 0.5 um has a high output
+       conductance.
+     - lvt nfet loads and an L = 1 um pair, 62.6 to 65.6 dB.
+     - stab_sum, all corners
+   * - Output common mode 30 to 41 mV low
+     - Narrow replica device with its own narrow-width threshold and a
+       drain voltage unlike the drivers'.
+     - Full-width replica unit at 10 uA and a trimmed PMOS replica, 0 to
+       -12 mV.
+     - stab_sum, all corners
+   * - Summer output 0.6295 V for a 0.6 V step at ss_cold
+     - Shorting the outputs in phi2 kicks the first-stage outputs through
+       the Miller capacitors, and the kick decays with a 200 ns time
+       constant, so 31 mV stayed on Cfs.
+     - The first-stage outputs are shorted in phi2 as well.
+     - summer transient, ss_cold
