@@ -44,10 +44,11 @@ CP2DB P2DB  0  1p
 CCHA  CHA   0  0.5p
 CCHB  CHB   0  0.5p
 
-* The latch regenerates in well under a nanosecond, and a 5 ns time step
-* across it can resolve the wrong way. These breakpoints, every 0.25 ns from
-* 490 to 516 ns after each rising clock edge, hold the step near 0.1 ns
-* while LAT rises and the outputs settle.
+* The latch regenerates in well under a nanosecond. With steps of 0.2 ns
+* it can resolve the wrong way, and with steps of 1 ns both latches can
+* lose their state. The run is capped at 0.2 ns, and these breakpoints,
+* every 0.25 ns from 490 to 516 ns after each rising clock edge, bring the
+* step down to about 0.1 ns while LAT rises and the outputs settle.
 VBRK  BRK   0  pwl(0 0
 + 490n 0 490.25n 1m 490.5n 0 490.75n 1m 491n 0 491.25n 1m 491.5n 0 491.75n 1m 492n 0 492.25n 1m 492.5n 0
 + 492.75n 1m 493n 0 493.25n 1m 493.5n 0 493.75n 1m 494n 0 494.25n 1m 494.5n 0 494.75n 1m 495n 0 495.25n 1m
@@ -67,9 +68,10 @@ RBRK  BRK   0  1k
 * One case a cycle, changed in the middle of phi2: +0.6 to start, each
 * threshold 5 mV below and above, then +0.6 and -0.6 of overload.
 * w follows the case while phi2 is low and is shorted to zero in phi2, as
-* the summer resets. Its closed-loop output resistance 1/(beta gm) is taken
-* as 20 kohm (beta 0.25, gm 200 uS) with 150 fF for the feedback cap into
-* the summing node and 30 fF of wiring.
+* the summer resets. The source is 20 kohm, the closed-loop output
+* resistance 1/(beta gm) of a single stage with beta 0.25 and gm 200 uS,
+* which the two-stage sumamp beats. The 180 fF are the feedback caps into
+* the summing node (150 fF) and 30 fF of wiring.
 VWC   WC    0  pwl(0 0.6
 + {t0 + 0*per + 750n} 0.6   {t0 + 0*per + 751n} -0.38
 + {t0 + 1*per + 750n} -0.38 {t0 + 1*per + 751n} -0.37
@@ -102,7 +104,7 @@ CL3   D3  0  5f
 .control
 set num_threads=1
 set noaskquit
-tran 5n 10.75u
+tran 5n 10.75u 0 0.2n
 
 let period = 976.5625e-9
 let start = 100e-9
@@ -134,12 +136,14 @@ let tcmp[3] = 0.375
 * --------------------------------------------------------------------------
 * Decisions and strobe delay
 * --------------------------------------------------------------------------
-* Each output is read 300 ns after LAT rises. Where it changes, the delay
-* runs from LAT at half supply to the output within 10% of its new level.
+* Each output is read 300 ns after LAT rises, and again 1 ns before the
+* next rise to see that it held. Where it changes, the delay runs from LAT
+* at half supply to the output within 10% of its new level.
 let state = vector(4)
 let errors = 0
 let worst = 0
 let missing = 0
+let unheld = 0
 
 let n = 0
 while n lt 11
@@ -151,9 +155,19 @@ while n lt 11
     let tlat = tfrom + 100e-9
   end
   let tread = tlat + 300e-9
+  let thold = tlat - 1e-9
 
   let k = 0
   foreach out d0 d1 d2 d3
+    if n gt 0
+      let level = 0
+      meas tran level find v($out) at=$&thold
+      if (level gt half) ne state[k]
+        let unheld = unheld + 1
+        let wrong = wcase[n]
+        echo "diag_unheld: before w $&wrong output $out"
+      end
+    end
     let level = 0
     meas tran level find v($out) at=$&tread
     let bit = level gt half
@@ -209,14 +223,17 @@ let e_vcmi = 1000*(vcmi_end - vrn_end - 0.0625)
 * --------------------------------------------------------------------------
 * Supply current per comparator, bias diode included
 * --------------------------------------------------------------------------
-meas tran iq avg i(vddq) from=$&start+2*period to=$&start+10*period
+let ifrom = start + 2*period
+let ito = start + 10*period
+meas tran iq avg i(vddq) from=$&ifrom to=$&ito
 let idd_ua = -1e6*iq/4
 
-let cmp_errors = errors + missing
+let cmp_errors = errors + unheld + missing
 let cmp_delay_ns = worst*1e9
 echo "cmp_errors = $&cmp_errors"
 echo "cmp_delay_ns = $&cmp_delay_ns"
 echo "diag_missing_edges = $&missing"
+echo "diag_unheld_outputs = $&unheld"
 echo "diag_idd_per_cmp_ua = $&idd_ua"
 echo "diag_tap_r3p_mv = $&e_r3p"
 echo "diag_tap_r1p_mv = $&e_r1p"

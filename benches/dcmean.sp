@@ -1,4 +1,7 @@
-* dcmean: whole modulator from the supply ramp, DC input from the bridge
+dcmean  whole modulator from the supply ramp on a DC bridge input
+* ==========================================================================
+* dcmean.sp  whole modulator from the supply ramp on a DC bridge input
+* ==========================================================================
 .include ../circuits/modulator.spice
 
 .param vin=0

@@ -1,11 +1,15 @@
-* phases: clock generator edges and non-overlap
+phases  clock generator edges and non-overlap
+* ==========================================================================
+* phases.sp  clock generator edges and non-overlap
+* ==========================================================================
+
 vdd   vdd 0 {vdd}
 vclk  clks 0 pulse(0 {vdd} 100n 2n 2n 486.28n 976.5625n)
 rclk  clks clk 50
 
 x1 vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat cha chb clkgen
 
-* switch-gate loads
+* switch-gate loads, estimated from the switches that each phase drives
 cp1   p1   0 2p
 cp1b  p1b  0 2p
 cp2   p2   0 2p
@@ -39,7 +43,7 @@ let lag = (t1dfall - t1fall) * 1e9
 echo "p1d_lag_ns = $&lag"
 let lat_after = (tlrise - t1fall) * 1e9
 echo "lat_after_p1_ns = $&lat_after"
-let chopgap = min(abs(tchb - tcha), abs(tcha2 - tchb2)) * 1e9
+let chopgap = min(tchb - tcha, tcha2 - tchb2) * 1e9
 echo "chop_gap_ns = $&chopgap"
 let iclk = -ivdd * 1e6
 echo "clkgen_ua = $&iclk"

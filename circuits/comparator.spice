@@ -72,20 +72,20 @@ XCDN DN   VSS  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * ------------------------------------------------------------------------
 XLI  LAT  VSS  VSS VDD VDD LATB sky130_fd_sc_hd__inv_2
 
-XLT  LS   LATB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XLT  LS   LATB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ decides in under 1 ns at ss_cold
 
 * input pair
 XLP  LA   DP   LS  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 2 um2, sigma(Vth) 3.5 mV before preamp gain
 XLN  LB   DN   LS  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * cross-coupled pair
-XXPA XA   XB   LA  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XXPA XA   XB   LA  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ small, to keep the latch nodes light
 XXPB XB   XA   LB  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XXNA XA   XB   VSS VSS sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XXNB XB   XA   VSS VSS sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * reset to ground
-XRXA XA   LATB VSS VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRXA XA   LATB VSS VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum, the reset has all of phi1
 XRXB XB   LATB VSS VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRLA LA   LATB VSS VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRLB LB   LATB VSS VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

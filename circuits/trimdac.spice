@@ -26,7 +26,7 @@ XB4 VDD VSS TOPP TOPN VTP VTN TRIM4 P1D P1DB P2D P2DB trimbit16
 XIV BIT VSS VSS VDD VDD bitb sky130_fd_sc_hd__inv_1
 
 * level muxes, VX = BIT ? VTP : VTN and VY the other one
-XMXN VX  BIT  VTP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mid-rail, 30 kohm at ss_cold with the pfet
+XMXN VX  BIT  VTP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mid-rail, 14 kohm at ss_cold with the pfet
 XMXP VX  bitb VTP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNXN VX  bitb VTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNXP VX  BIT  VTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
