@@ -39,6 +39,26 @@ vt3  trim3 0 0
 vrst rst 0 0
 vcal cal 0 0
 
+* --------------------------------------------------------------------------
+* Time-step breakpoints through each latch strobe
+* --------------------------------------------------------------------------
+* The strobe comes from clkgen, so it is no breakpoint of its own, and with
+* nanosecond steps the solver stepped across it and settled the latches on
+* the wrong side. This source drives nothing. Its corners hold the step near
+* 0.5 ns from 3 to 22 ns after each falling clock edge, which covers the
+* strobe at every corner.
+.param tw = {tramp + tclk / 2 + 3n}
+vbrk brk 0 pwl(0 0 {tw} 0
++ {tw + 0.5n} 0 {tw + 1n} 0 {tw + 1.5n} 0 {tw + 2n} 0 {tw + 2.5n} 0 {tw + 3n} 0
++ {tw + 3.5n} 0 {tw + 4n} 0 {tw + 4.5n} 0 {tw + 5n} 0 {tw + 5.5n} 0 {tw + 6n} 0
++ {tw + 6.5n} 0 {tw + 7n} 0 {tw + 7.5n} 0 {tw + 8n} 0 {tw + 8.5n} 0 {tw + 9n} 0
++ {tw + 9.5n} 0 {tw + 10n} 0 {tw + 10.5n} 0 {tw + 11n} 0 {tw + 11.5n} 0 {tw + 12n} 0
++ {tw + 12.5n} 0 {tw + 13n} 0 {tw + 13.5n} 0 {tw + 14n} 0 {tw + 14.5n} 0 {tw + 15n} 0
++ {tw + 15.5n} 0 {tw + 16n} 0 {tw + 16.5n} 0 {tw + 17n} 0 {tw + 17.5n} 0 {tw + 18n} 0
++ {tw + 18.5n} 0 {tw + 19n} 0
++ {tw + tclk} 0) r={tw}
+rbrk brk 0 1k
+
 xdut vdd 0 clk ibias vrefp vrefn inp inn trim0 trim1 trim2 trim3 trim4 rst cal d0 d1 d2 d3 modulator
 
 * logic loads on the bitstream
@@ -47,12 +67,17 @@ cd1 d1 0 5f
 cd2 d2 0 5f
 cd3 d3 0 5f
 
+* KLU solves this netlist 1.4 times faster than Sparse. The 10 ns step lets
+* the local error control set the pace between edges. The trapezoidal
+* method and a looser trtol were tried and changed the start-up waveform.
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm)
 * 2 us ramp, then 160.5 clock cycles
-tran 5n 158.74u
+tran 10n 158.74u
 wrdata dcmean.dat v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm)
 .endc
 .end

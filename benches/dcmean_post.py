@@ -35,6 +35,12 @@ for positive, negative in (("x1p", "x1n"), ("x2p", "x2n"), ("wp", "wn")):
                     + bitstream.sample(times, data[f"v(xdut.{negative})"], holds)) / 2)
 startup = bitstream.startup_cycles(commons, vcm, CM_TOLERANCE)
 
+# decisions against an ideal quantizer on the summer output at the strobe
+strobes = RAMP + (cycles[STARTUP:] + 0.49) * bitstream.PERIOD
+summer = (bitstream.sample(times, data["v(xdut.wp)"], strobes)
+          - bitstream.sample(times, data["v(xdut.wn)"], strobes))
+slips = int(np.count_nonzero(levels != bitstream.quantize(summer)))
+
 start = RAMP + STARTUP * bitstream.PERIOD
 power = bitstream.average_power(times, data["v(vdd)"], data["i(vdd)"], start, start + WINDOW * bitstream.PERIOD)
 
@@ -42,3 +48,4 @@ print(f"mean_y = {levels.mean():.6f}")
 print(f"mean_err_pct = {bitstream.mean_error_pct(levels, vin):.4f}")
 print(f"supply_mw = {power * 1e3:.5f}")
 print(f"startup_cycles = {startup}")
+print(f"diag_decision_slips = {slips}")

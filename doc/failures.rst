@@ -147,3 +147,27 @@ on the schematic. The fix is in the circuit or bench as it stands now.
        constant, so 31 mV stayed on Cfs.
      - The first-stage outputs are shorted in phi2 as well.
      - summer transient, ss_cold
+
+5 Quantizer
+===========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - Seven wrong decisions at +/-5 mV from a threshold, each the
+       opposite of the previous one
+     - A 0.2 ns time step across a latch that regenerates in under 1 ns.
+       The same deck with a 0.05 ns step made no error.
+     - Breakpoints every 0.25 ns through each strobe window of the bench.
+     - cmp_threshold, ff_cold
+   * - Bitstream flipped at the start of phi1, delay read as 2447 ns
+     - 5 ns time steps let the set-reset latch lose its state. With a
+       0.1 ns step the latch held.
+     - Time step capped at 0.2 ns in the threshold bench, and a check
+       that each output still holds 1 ns before the next strobe.
+     - cmp_threshold, ff_cold

@@ -88,3 +88,18 @@ def test_power_has_the_source_sign_and_window():
     assert bitstream.average_power(times, volts, -current, 0.0, 4e-6) == pytest.approx(-1.8e-3)
     with pytest.raises(ValueError):
         bitstream.average_power(times, volts, current, 0.0, 11e-6)
+
+
+def test_quantize_known_levels():
+    w = [-0.5, -0.3, -0.1, 0.0, 0.1, 0.2, 0.4]
+    assert list(bitstream.quantize(w)) == [-1.0, -0.5, 0.0, 0.0, 0.0, 0.5, 1.0]
+
+
+def test_quantize_is_odd():
+    w = np.array([0.13, 0.38, 0.3])
+    assert list(bitstream.quantize(-w)) == list(-bitstream.quantize(w))
+
+
+def test_quantize_rejects_nan():
+    with pytest.raises(ValueError):
+        bitstream.quantize([0.1, float("nan")])

@@ -11,6 +11,7 @@ import numpy as np
 FULL_SCALE = 1.0        # V differential
 LEVEL_STEP = 0.5        # V between output levels
 PERIOD = 976.5625e-9    # s, 1.024 MHz
+THRESHOLDS = (-0.375, -0.125, 0.125, 0.375)   # V differential at the summer output
 
 
 def read_wrdata(path):
@@ -62,6 +63,15 @@ def output_levels(bits, vdd):
     if len(bits) != 4 or len({bit.size for bit in bits}) != 1:
         raise ValueError("four bit vectors of equal length are needed")
     ones = sum((bit > vdd / 2).astype(int) for bit in bits)
+    return (ones - 2) * LEVEL_STEP
+
+
+def quantize(w, thresholds=THRESHOLDS):
+    """Output levels that an ideal quantizer gives for the summer outputs w (V differential)."""
+    w = np.asarray(w, dtype=float)
+    if not np.all(np.isfinite(w)):
+        raise ValueError("summer output is not finite")
+    ones = sum((w > threshold).astype(int) for threshold in thresholds)
     return (ones - 2) * LEVEL_STEP
 
 
