@@ -171,3 +171,36 @@ on the schematic. The fix is in the circuit or bench as it stands now.
      - Time step capped at 0.2 ns in the threshold bench, and a check
        that each output still holds 1 ns before the next strobe.
      - cmp_threshold, ff_cold
+
+6 Whole modulator
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - One whole-modulator run took 1113 s of CPU time, against the
+       480 s budget
+     - Sparse solver and a 5 ns step, which ngspice also takes as its
+       largest step.
+     - KLU and a 10 ns step, 1.7 times faster on a 22 us cut of the run.
+       The trapezoidal method (2.4 times) and trtol = 20 (3.2 times) were
+       rejected, because they moved the start-up waveform of x1.
+     - dcmean cut to 22 us, tt
+   * - Mean error 9.2% FS at 0.35 FS and start-up never settled, with 23
+       of 140 decisions off the summer output's quantized value
+     - Numerical. The strobe comes from clkgen and is no breakpoint, so
+       the solver stepped across it in one 0.5 ns step and settled the
+       latch on the wrong side, and a set-reset latch flipped inside a
+       1 ns step. The integrators and the summer tracked the ideal loop
+       equations within 2 mV throughout.
+     - A breakpoint source in the bench every 0.5 ns from 3 to 22 ns after
+       each falling clock edge. The error became 0.16% FS, and 1 to 3
+       decisions in 128 differ from the quantized summer output, each
+       within 8 mV of a threshold. The bench prints this count as
+       diag_decision_slips.
+     - dcmean at 0.35 FS, ff_cold, ss_cold and tt
