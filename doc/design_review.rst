@@ -32,7 +32,8 @@ drawn. Findings S1 and S2 come from a second reading of the plan.
      - blocks offset_trimmed and offset_trimmed_mc
      - ota2 pair sized for sigma(Vos2) of 1 mV or less. The model carries
        the offsets of ota2, sumamp and each comparator from block runs.
-     - stab_ota2 prints the pair's sigma(Vos2) at every corner. The calib
+     - stab_ota2 estimates sigma(Vos2) at every corner, held to 1 mV by
+       the project row offset_ota2. The calib
        bench at every corner and over 20 seeds is not built yet and is
        listed in signoff/pending.
    * - R2
@@ -79,7 +80,7 @@ drawn. Findings S1 and S2 come from a second reading of the plan.
      - Mid-rail switches are transmission gates sized to settle 10 tau in
        468 ns at their lowest conductance over 0.3 to 1.3 V, bridge
        included.
-     - switch, project row switch_taus at every corner. The crossing runs
+     - switch, project row switch_settling at every corner. The crossing runs
        are listed in signoff/pending.
    * - R8
      - 28 whole-modulator runs of an unmeasured 8 minutes each did not fit
@@ -87,8 +88,9 @@ drawn. Findings S1 and S2 come from a second reading of the plan.
      - misses the CI aim
      - startup is read from the dcmean runs, and the agreement row runs at
        +0.5 FS alone.
-     - The CPU time of each bench is taken from the sign-off report of the
-       CI run.
+     - The CPU time of one whole-modulator run and of the whole CI run are
+       measured. A run takes 12.5 to 15 minutes of one core, over the
+       8 minute budget, and the dcmean runs dominate CI.
    * - S1
      - The DC inputs at the corners (-0.5, 0, +0.5 FS) are exact output
        levels midway between thresholds. A loop left open by summer

@@ -27,11 +27,40 @@ hand-written SPICE on the kit's devices, sized from gm/ID tables that
 ## 1 Results
 
 The table below gives the worst figure over the four corners (tt, ss_cold,
-ss_hot, ff_cold) of each row that is built, from the run named beside it.
-Every figure is from the schematic with junction areas and estimated wire
-loads. No layout has been drawn and no mismatch has been run yet.
+ss_hot, ff_cold) of each row that is built. Every figure comes from one run
+of `make check` on commit b9f080d (signoff 1.6c, verdict SIGNOFF OPEN) and
+is from the schematic with junction areas and estimated wire loads. No
+layout has been drawn and no mismatch has been run yet. The limits are the
+specification's, apart from the project's own rows from dc_mean_offlevel
+down.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| settling (full DAC step to 0.05%) | at most 400 ns | 252.6 ns | ss_hot |
+| trim_monotonic (smallest step) | at least 0 uV | 230.2 uV | ff_cold |
+| trim_span (each side of zero) | at least 3.5 mV | 3.596 mV | ff_cold |
+| trim_step (largest step) | at most 400 uV | 286.9 uV | ss_cold |
+| offset_untrimmed (printed) | none | 0.16 uV | tt |
+| dc_mean (-0.5, 0, +0.5 FS) | at most 2 %FS | 0.39 %FS | ss_cold, 0 FS |
+| dc_transfer_tt (+/-0.25, +/-0.75 FS) | at most 2 %FS | 0.39 %FS | tt, +0.25 FS |
+| power (VDD pin) | at most 1.1 mW | 0.518 mW | tt |
+| startup (common modes within 50 mV) | at most 32 cycles | 17 cycles | ff_cold |
+| pm_ota1, pm_ota1_cm | at least 60, 45 deg | 83.0, 84.3 deg | ff_cold, ss_cold |
+| pm_ota2, pm_ota2_cm | at least 60, 45 deg | 70.5, 92.2 deg | ss_hot |
+| pm_sum, pm_sum_cm | at least 60, 45 deg | 81.9, 56.5 deg | tt, ss_cold |
+| dc_mean_offlevel (0.35 FS) | at most 2 %FS | 0.23 %FS | ss_cold |
+| clock_nonoverlap | at least 20 ns | 20.3 ns | ff_cold |
+| clock_delayed_lag | at least 3 ns | 5.7 ns | ff_cold |
+| clock_chop_gap | at least 0 ns | 0.58 ns | ff_cold |
+| cmp_errors (thresholds +/-5 mV, overload) | 0 | 0 | all corners |
+| cmp_delay (strobe to bitstream) | at most 15 ns | 0.92 ns | ss_cold |
+| gm_ota1 | at least 160 uS | 177 uS | ss_hot |
+| gain_ota1, gain_ota2, gain_sum | at least 60, 50, 50 dB | 65.6, 73.7, 62.6 dB | ss_hot, ff_cold, ss_hot |
+| offset_ota2 (one sigma, estimate) | at most 1 mV | 0.89 mV | ff_cold |
+| switch_settling (time constants in 468 ns) | at least 10 | 42 | ss_cold |
+
+Supply power is that of the IP's VDD pin. The bridge has its own
+excitation source and draws a further 0.65 mW at 1.8 V.
 
 Rows of the specification that are not met or not built yet are listed in
 `signoff/pending`, which CI prints.
