@@ -5,6 +5,7 @@ trimdac  first integrator offset at each trim code
 .include ../circuits/int1.spice
 
 .param tclk=976.5625n
+.param tstart=100n
 
 vdd  vdd 0 {vdd}
 vex  vex 0 {vdd}
@@ -31,7 +32,7 @@ vic2 vdd ibc2 0
 vic3 vdd ibc3 0
 
 * clock
-vclk clks 0 pulse(0 {vdd} 100n 2n 2n {tclk / 2 - 2n} {tclk})
+vclk clks 0 pulse(0 {vdd} {tstart} 2n 2n {tclk / 2 - 2n} {tclk})
 rclk clks clk 50
 xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat cha chb clkgen
 clat lat 0 20f
@@ -54,7 +55,9 @@ vd3b d3b 0 {vdd}
 * two integration cycles, one of each chopper state. Controls change 20 ns
 * after a rising clock edge, while int1 samples.
 .param tcode = {3 * tclk}
-.param tfirst = {120n + 6 * tclk}
+.param tfirst = {tstart + 20n + 6 * tclk}
+.csparam tclk = {tclk}
+.csparam tstart = {tstart}
 vt0 trim0 0 pulse(0 {vdd} {tfirst - tclk + 1 * tcode} 2n 2n {1 * tcode - 2n} {2 * tcode})
 vt1 trim1 0 pulse(0 {vdd} {tfirst - tclk + 2 * tcode} 2n 2n {2 * tcode - 2n} {4 * tcode})
 vt2 trim2 0 pulse(0 {vdd} {tfirst - tclk + 4 * tcode} 2n 2n {4 * tcode - 2n} {8 * tcode})
@@ -84,9 +87,9 @@ let x1 = v(x1p) - v(x1n)
 echo "code offset_v" > trimdac.dat
 let code = 0
 while code < 32
-  let edge = 100n + (6 + 3 * code) * 976.5625n
-  let ta = edge + 0.45 * 976.5625n
-  let tb = edge + 1.95 * 976.5625n
+  let edge = tstart + (6 + 3 * code) * tclk
+  let ta = edge + 0.45 * tclk
+  let tb = edge + 1.95 * tclk
   meas tran x1a find x1 at=$&ta
   meas tran x1b find x1 at=$&tb
   let offset = (x1b - x1a) / 2
