@@ -89,8 +89,10 @@ drawn. Findings S1 and S2 come from a second reading of the plan.
      - startup is read from the dcmean runs, and the agreement row runs at
        +0.5 FS alone.
      - The CPU time of one whole-modulator run and of the whole CI run are
-       measured. A run takes 12.5 to 15 minutes of one core, over the
-       8 minute budget, and the dcmean runs dominate CI.
+       measured. In the CI run of commit b9f080d a dcmean run on the
+       schematic took 12.5 to 15 minutes of one core, over the 8 minute
+       budget, and the dcmean runs dominated CI. This is still open and
+       listed in signoff/pending.
    * - S1
      - The DC inputs at the corners (-0.5, 0, +0.5 FS) are exact output
        levels midway between thresholds. A loop left open by summer
