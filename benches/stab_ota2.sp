@@ -12,57 +12,25 @@ vdd   vdd   0  {vdd}
 vvcm  vcm   0  {vcm}
 vvcmi vcmi  0  {vcmi}
 
-* --------------------------------------------------------------------------
-* One side of int2
-* --------------------------------------------------------------------------
-* X is the OTA input and OUT the output that Cf2 returns from. IN is x1
-* from the first integrator. SUM is the summer's summing node, held at
-* VCMI by the summer in phi1 and by its reset in phi2.
-
-.subckt int2_side X OUT IN SUM VCM VCMI VDD VSS G1 G1B G2 G2B
-
-* sampling cap Cs2, x1 in phi1, VCM in phi2
-XS   T    B    sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XIN  B    G1   IN   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIP  B    G1B  IN   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCN  B    G2   VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCP  B    G2B  VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* top plate
-XT1  T    G1   VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2  T    G2   X    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* feedback cap Cf2
-XF   X    OUT  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-
-* summer x2 branch, 100 fF on OUT in phi1
-XU   SUM  U    sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XUN  U    G1   OUT  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUP  U    G1B  OUT  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUCN U    G2   VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUCP U    G2B  VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wiring, as estimated in int2
-cwx  X    VSS  10f
-cwo  OUT  VSS  20f
-
-.ends int2_side
+.include ../circuits/int2.spice
+.include ../circuits/summer.spice
 
 * --------------------------------------------------------------------------
 * ota2 in one network, with probes
 * --------------------------------------------------------------------------
 * ph1, ph2, rst hold the phase. dm and cm select the probe that is
-* excited, vinj and iinj the voltage or the current injection.
+* excited, vinj and iinj the voltage or the current injection. The
+* network is int2's own, and the summer loads x2 as it does in the loop.
 * The common-mode loop is broken at CMC, between the two halves of ota2.
 * The servos only set the operating point. They act through 1 GH, so
 * they are open above a few hertz, and stiff enough at DC to hold the
-* nodes against switch leakage.
+* nodes against switch leakage. The summer's summing nodes get their own.
 
 .subckt int2_loop VDD VCM VCMI ph1=1 ph2=0 rst=0 dm=0 cm=0
 
 * bias
 ibias VDD ibias 10u
-xbias 0 ibias nc1 ib2 nc3 nc4 nc5 nc6 nc7 bias
+xbias 0 ibias nc1 ib2 ibs nc4 nc5 nc6 nc7 bias
 
 * phase levels
 vg1  g1   0 {vdd*ph1}
@@ -70,10 +38,9 @@ vg1b g1b  0 {vdd*(1-ph1)}
 vg2  g2   0 {vdd*ph2}
 vg2b g2b  0 {vdd*(1-ph2)}
 vrs  grs  0 {vdd*rst}
-vrsb grsb 0 {vdd*(1-rst)}
 
 * amplifier halves, SN on INP and SP on INN as in int2
-xamp  VDD 0 ib2 xn xp outpa outna cmcr vbp ota2_amp
+xamp  VDD 0 ib2 sn sp outpa outna cmcr vbp ota2_amp
 xcmfb VDD 0 outpa outna cmcl vbp VCM g1 g1b g2 g2b ota2_cmfb
 
 * probes
@@ -84,25 +51,24 @@ idn 0 outna dc 0 ac {iinj*dm} 180
 vcp cmcr cmcl  dc 0 ac {vinj*cm}
 icp 0 cmcl     dc 0 ac {iinj*cm}
 
-* network, one int2 side for each output
-xsidep xp outp x1 VCMI VCM VCMI VDD 0 g1 g1b g2 g2b int2_side
-xsiden xn outn x1 VCMI VCM VCMI VDD 0 g1 g1b g2 g2b int2_side
+* network, with x1 from the first integrator at its common mode
+xnet VDD 0 x1 x1 VCM VCMI g1 g1b g1 g1b g2 g2b g2 g2b grs outp outn sp sn int2_net
+vx1  x1 0 {vcm}
 
-* x1 from the first integrator, at its common mode
-vx1 x1 0 {vcm}
-
-* integrator reset
-xrsx xp   grs  xn   0   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsn outp grs  outn 0   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsp outp grsb outn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* summer on x2, bridge input and x1 at the common mode
+xsum VDD 0 ibs VCM VCM VCM VCM outp outn VCM VCMI g1 g1b g2 g2b 0 wp wn summer
 
 * operating point servos
 esx  sxp 0 vol='v(VCMI) - 0.5*(v(outpa) - v(outna))'
 esn  sxn 0 vol='v(VCMI) + 0.5*(v(outpa) - v(outna))'
-lsx  sxp xn 1e9
-lsn  sxn xp 1e9
+lsx  sxp sn 1e9
+lsn  sxn sp 1e9
 esc  sc  0 vol='v(vbp) + 0.5*(v(outpa) + v(outna)) - v(VCM)'
 lsc  sc  cmcl 1e9
+esw  swp 0 vol='v(VCMI) - 0.5*(v(wp) - v(wn))'
+esv  swn 0 vol='v(VCMI) + 0.5*(v(wp) - v(wn))'
+lsw  swp xsum.sn 1e9
+lsv  swn xsum.sp 1e9
 
 .ends int2_loop
 
@@ -118,7 +84,7 @@ xcm3 vdd vcm vcmi int2_loop ph1=1 ph2=0 rst=1 dm=0 cm=1
 xcm4 vdd vcm vcmi int2_loop ph1=0 ph2=1 rst=1 dm=0 cm=1
 
 * --------------------------------------------------------------------------
-* Open loop, for gain, current and offset
+* Open loop, for gain and current
 * --------------------------------------------------------------------------
 * CMC is reached as xol.cmc only to give it a DC level.
 
@@ -137,11 +103,6 @@ lcl   olcm xol.cmc 1e9
 cop   oop 0 1p
 con   oon 0 1p
 
-* kit mismatch coefficients, V um
-vavi  avi 0 {sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt}
-vavn  avn 0 {sw_mm_vth0_sky130_fd_pr__nfet_01v8}
-vavp  avp 0 {sw_mm_vth0_sky130_fd_pr__pfet_01v8}
-
 .control
 set noaskquit
 set num_threads=1
@@ -151,37 +112,6 @@ let supply_ua = -i(vddol) * 1e6
 let ocm_mv = (0.5 * (v(oop) + v(oon)) - v(vcm)) * 1000
 echo "supply_ua = $&supply_ua"
 echo "ocm_err_mv = $&ocm_mv"
-
-* offset from the kit's threshold mismatch
-* Each unit draws its own threshold with sigma = A/sqrt(W L), and its
-* share reaches the input through its gm over the gm of its input side.
-* Fixed-seed Monte Carlo runs at tt with mismatch on (40 copies seed 1,
-* 80 copies seed 2) gave 0.66 and 0.77 mV, so the estimate is pessimistic.
-let gmia = @m.xol.xamp.xmia1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmia2.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmia3.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmia4.msky130_fd_pr__pfet_01v8_lvt[gm]
-let gmib = @m.xol.xamp.xmib1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmib2.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmib3.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xol.xamp.xmib4.msky130_fd_pr__pfet_01v8_lvt[gm]
-let vos2 = 0
-let vos2 = vos2 + (v(avi) * @m.xol.xamp.xmia1.msky130_fd_pr__pfet_01v8_lvt[gm] / gmia)^2 / (@m.xol.xamp.xmia1.msky130_fd_pr__pfet_01v8_lvt[w] * @m.xol.xamp.xmia1.msky130_fd_pr__pfet_01v8_lvt[l] * 1e12)
-let vos2 = vos2 + (v(avi) * @m.xol.xamp.xmia2.msky130_fd_pr__pfet_01v8_lvt[gm] / gmia)^2 / (@m.xol.xamp.xmia2.msky130_fd_pr__pfet_01v8_lvt[w] * @m.xol.xamp.xmia2.msky130_fd_pr__pfet_01v8_lvt[l] * 1e12)
-let vos2 = vos2 + (v(avi) * @m.xol.xamp.xmia3.msky130_fd_pr__pfet_01v8_lvt[gm] / gmia)^2 / (@m.xol.xamp.xmia3.msky130_fd_pr__pfet_01v8_lvt[w] * @m.xol.xamp.xmia3.msky130_fd_pr__pfet_01v8_lvt[l] * 1e12)
-let vos2 = vos2 + (v(avi) * @m.xol.xamp.xmia4.msky130_fd_pr__pfet_01v8_lvt[gm] / gmia)^2 / (@m.xol.xamp.xmia4.msky130_fd_pr__pfet_01v8_lvt[w] * @m.xol.xamp.xmia4.msky130_fd_pr__pfet_01v8_lvt[l] * 1e12)
-let vos2 = vos2 + (v(avi) * @m.xol.xamp.xmib1.msky130_fd_pr__pfet_01v8_lvt[gm] / gmib)^2 / (@m.xol.xamp.xmib1.msky130_fd_pr__pfet_01v8_lvt[w] * @m.xol.xamp.xmib1.msky130_fd_pr__pfet_01v8_lvt[l] * 1e12)
-let vos2 = vos2 + (v(avi) * @m.xol.xamp.xmib2.msky130_fd_pr__pfet_01v8_lvt[gm] / gmib)^2 / (@m.xol.xamp.xmib2.msky130_fd_pr__pfet_01v8_lvt[w] * @m.xol.xamp.xmib2.msky130_fd_pr__pfet_01v8_lvt[l] * 1e12)
-let vos2 = vos2 + (v(avi) * @m.xol.xamp.xmib3.msky130_fd_pr__pfet_01v8_lvt[gm] / gmib)^2 / (@m.xol.xamp.xmib3.msky130_fd_pr__pfet_01v8_lvt[w] * @m.xol.xamp.xmib3.msky130_fd_pr__pfet_01v8_lvt[l] * 1e12)
-let vos2 = vos2 + (v(avi) * @m.xol.xamp.xmib4.msky130_fd_pr__pfet_01v8_lvt[gm] / gmib)^2 / (@m.xol.xamp.xmib4.msky130_fd_pr__pfet_01v8_lvt[w] * @m.xol.xamp.xmib4.msky130_fd_pr__pfet_01v8_lvt[l] * 1e12)
-let vos2 = vos2 + (v(avn) * @m.xol.xamp.xmnsa1.msky130_fd_pr__nfet_01v8[gm] / gmia)^2 / (@m.xol.xamp.xmnsa1.msky130_fd_pr__nfet_01v8[w] * @m.xol.xamp.xmnsa1.msky130_fd_pr__nfet_01v8[l] * 1e12)
-let vos2 = vos2 + (v(avn) * @m.xol.xamp.xmnsa2.msky130_fd_pr__nfet_01v8[gm] / gmia)^2 / (@m.xol.xamp.xmnsa2.msky130_fd_pr__nfet_01v8[w] * @m.xol.xamp.xmnsa2.msky130_fd_pr__nfet_01v8[l] * 1e12)
-let vos2 = vos2 + (v(avn) * @m.xol.xamp.xmnsa3.msky130_fd_pr__nfet_01v8[gm] / gmia)^2 / (@m.xol.xamp.xmnsa3.msky130_fd_pr__nfet_01v8[w] * @m.xol.xamp.xmnsa3.msky130_fd_pr__nfet_01v8[l] * 1e12)
-let vos2 = vos2 + (v(avn) * @m.xol.xamp.xmnsa4.msky130_fd_pr__nfet_01v8[gm] / gmia)^2 / (@m.xol.xamp.xmnsa4.msky130_fd_pr__nfet_01v8[w] * @m.xol.xamp.xmnsa4.msky130_fd_pr__nfet_01v8[l] * 1e12)
-let vos2 = vos2 + (v(avn) * @m.xol.xamp.xmnsb1.msky130_fd_pr__nfet_01v8[gm] / gmib)^2 / (@m.xol.xamp.xmnsb1.msky130_fd_pr__nfet_01v8[w] * @m.xol.xamp.xmnsb1.msky130_fd_pr__nfet_01v8[l] * 1e12)
-let vos2 = vos2 + (v(avn) * @m.xol.xamp.xmnsb2.msky130_fd_pr__nfet_01v8[gm] / gmib)^2 / (@m.xol.xamp.xmnsb2.msky130_fd_pr__nfet_01v8[w] * @m.xol.xamp.xmnsb2.msky130_fd_pr__nfet_01v8[l] * 1e12)
-let vos2 = vos2 + (v(avn) * @m.xol.xamp.xmnsb3.msky130_fd_pr__nfet_01v8[gm] / gmib)^2 / (@m.xol.xamp.xmnsb3.msky130_fd_pr__nfet_01v8[w] * @m.xol.xamp.xmnsb3.msky130_fd_pr__nfet_01v8[l] * 1e12)
-let vos2 = vos2 + (v(avn) * @m.xol.xamp.xmnsb4.msky130_fd_pr__nfet_01v8[gm] / gmib)^2 / (@m.xol.xamp.xmnsb4.msky130_fd_pr__nfet_01v8[w] * @m.xol.xamp.xmnsb4.msky130_fd_pr__nfet_01v8[l] * 1e12)
-let vos2 = vos2 + (v(avp) * @m.xol.xamp.xmpln.msky130_fd_pr__pfet_01v8[gm] / gmia)^2 / (@m.xol.xamp.xmpln.msky130_fd_pr__pfet_01v8[w] * @m.xol.xamp.xmpln.msky130_fd_pr__pfet_01v8[l] * 1e12)
-let vos2 = vos2 + (v(avp) * @m.xol.xamp.xmplp.msky130_fd_pr__pfet_01v8[gm] / gmib)^2 / (@m.xol.xamp.xmplp.msky130_fd_pr__pfet_01v8[w] * @m.xol.xamp.xmplp.msky130_fd_pr__pfet_01v8[l] * 1e12)
-let sigma_vos = sqrt(vos2) * 1000
-let gm1 = gmia * 1e6
-echo "sigma_vos2_mv = $&sigma_vos"
-echo "gm1_us = $&gm1"
 
 * voltage, then current injection
 alterparam vinj=1
@@ -270,6 +200,7 @@ echo "ugf_phi2_mhz = $&ugf_t_dm2"
 echo "ugf_phi1_mhz = $&ugf_t_dm1"
 echo "pm_dm_deg = $&pm_dm_worst"
 echo "pm_cm_deg = $&pm_cm_worst"
+rusage elapsed
 .endc
 
 .end

@@ -51,20 +51,23 @@ vd3b d3b 0 {vdd}
 * Trim code, reset and input short
 * --------------------------------------------------------------------------
 * The first six cycles are one reset, while the output common mode settles
-* from the power-up operating point. Each code then gets a reset cycle and
-* two integration cycles, one of each chopper state. Controls change 20 ns
-* after a rising clock edge, while int1 samples.
+* from the power-up operating point. Each code then lasts three cycles: x1
+* is read at the end of phi1 of the first and of the third, two
+* integrations apart, and the reset follows in phi2 of the third. Both
+* reads of a code fall in the same phase and chopper state, so the chopped
+* ota1 offset cancels from the difference.
 .param tcode = {3 * tclk}
 .param tfirst = {tstart + 20n + 6 * tclk}
+.param treset = {tfirst + 2.5 * tclk}
 .csparam tclk = {tclk}
 .csparam tstart = {tstart}
-vt0 trim0 0 pulse(0 {vdd} {tfirst - tclk + 1 * tcode} 2n 2n {1 * tcode - 2n} {2 * tcode})
-vt1 trim1 0 pulse(0 {vdd} {tfirst - tclk + 2 * tcode} 2n 2n {2 * tcode - 2n} {4 * tcode})
-vt2 trim2 0 pulse(0 {vdd} {tfirst - tclk + 4 * tcode} 2n 2n {4 * tcode - 2n} {8 * tcode})
-vt3 trim3 0 pulse(0 {vdd} {tfirst - tclk + 8 * tcode} 2n 2n {8 * tcode - 2n} {16 * tcode})
-vt4 trim4 0 pulse(0 {vdd} {tfirst - tclk + 16 * tcode} 2n 2n {16 * tcode - 2n} {32 * tcode})
-vrst rst 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 2n} 0 {tfirst + 2 * tclk} 0
-+ {tfirst + 2 * tclk + 2n} {vdd} {tfirst + tcode} {vdd}) r={tfirst}
+vt0 trim0 0 pulse(0 {vdd} {tfirst - tclk / 2 + 1 * tcode} 2n 2n {1 * tcode - 2n} {2 * tcode})
+vt1 trim1 0 pulse(0 {vdd} {tfirst - tclk / 2 + 2 * tcode} 2n 2n {2 * tcode - 2n} {4 * tcode})
+vt2 trim2 0 pulse(0 {vdd} {tfirst - tclk / 2 + 4 * tcode} 2n 2n {4 * tcode - 2n} {8 * tcode})
+vt3 trim3 0 pulse(0 {vdd} {tfirst - tclk / 2 + 8 * tcode} 2n 2n {8 * tcode - 2n} {16 * tcode})
+vt4 trim4 0 pulse(0 {vdd} {tfirst - tclk / 2 + 16 * tcode} 2n 2n {16 * tcode - 2n} {32 * tcode})
+vrst rst 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 2n} 0 {treset} 0
++ {treset + 2n} {vdd} {tfirst + tcode} {vdd}) r={tfirst}
 vcal cal 0 {vdd}
 
 xint vdd 0 ib1 inp inn vcm vcmi vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
@@ -77,24 +80,27 @@ cl1n x1n 0 420f
 * --------------------------------------------------------------------------
 * Offset at each code
 * --------------------------------------------------------------------------
-* x1 is read at the end of phi1 after the reset, and at the end of phi2 two
-* integrations later, just ahead of the next reset.
+* The trapezoidal method takes about a third of the CPU of gear on this
+* sweep and moves no trim figure by more than 3 uV.
+.option method=trap
+
 .control
 set noaskquit
 save v(x1p) v(x1n)
-tran 10n 99.9u
+tran 10n 99.2u
 let x1 = v(x1p) - v(x1n)
 echo "code offset_v" > trimdac.dat
 let code = 0
 while code < 32
   let edge = tstart + (6 + 3 * code) * tclk
   let ta = edge + 0.45 * tclk
-  let tb = edge + 1.95 * tclk
+  let tb = edge + 2.45 * tclk
   meas tran x1a find x1 at=$&ta
   meas tran x1b find x1 at=$&tb
   let offset = (x1b - x1a) / 2
   echo "$&code $&offset" >> trimdac.dat
   let code = code + 1
 end
+rusage elapsed
 .endc
 .end

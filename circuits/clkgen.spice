@@ -2,8 +2,8 @@
 * clkgen.spice  non-overlapping phases, strobe and chopper clocks
 * ==========================================================================
 * phi1 = CLK and CLKD, phi2 = neither, so the non-overlap is the RC delay
-* of CLKD at both edges and needs no feedback loop. The chopper flip-flop
-* is clocked by CLKD, so CHA and CHB change as phi1 rises, 25 ns after
+* of CLKD at both edges and needs no feedback loop. The chopper divider
+* passes its new state as phi1 rises, so CHA and CHB change 25 ns after
 * phi2 has opened.
 
 .subckt clkgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB LAT CHA CHB
@@ -38,7 +38,12 @@ XJ2D p2dn  VSS VSS VDD VDD p2di sky130_fd_sc_hd__inv_1
 XLT  p1i p1di VSS VSS VDD VDD lati sky130_fd_sc_hd__nor2_1
 
 * chopper divider and its non-overlap
-XDIV clkd chq_n VSS VSS VDD VDD chq chq_n sky130_fd_sc_hd__dfxbp_1
+* A master latch open in phi2 and a slave open in phi1 toggle once a
+* cycle. An edge-triggered flip-flop here toggled at random in transients
+* with 10 ns steps, because its master and slave raced within one step.
+* The non-overlap keeps these two latches apart by at least 20 ns.
+XDM  chq_n p2i VSS VSS VDD VDD chm  sky130_fd_sc_hd__dlxtp_1
+XDS  chm   p1i VSS VSS VDD VDD chq chq_n sky130_fd_sc_hd__dlxbp_1
 XCA  chq_n chbd VSS VSS VDD VDD chai sky130_fd_sc_hd__nor2_1
 XCB  chq   chad VSS VSS VDD VDD chbi sky130_fd_sc_hd__nor2_1
 XCA1 chai  VSS VSS VDD VDD chan sky130_fd_sc_hd__inv_1

@@ -9,6 +9,23 @@
 .subckt int1 VDD VSS IBN INP INN VCM VCMI VREFP VREFN VTP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + D0 D1 D2 D3 D0B D1B D2B D3B P1 P1B P1D P1DB P2 P2B P2D P2DB CHA CHB RST CAL OUTP OUTN
 
+* capacitor and switch network
+XNET VDD VSS INP INN VCM VCMI VREFP VREFN VTP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ D0 D1 D2 D3 D0B D1B D2B D3B P1 P1B P1D P1DB P2 P2B P2D P2DB RST CAL SP SN OUTP OUTN int1_net
+
+* amplifier, common-mode feedback output joined to the load gates
+XOTA VDD VSS IBN SN SP OUTP OUTN VCM P1 P1B P2 P2B CHA CHB CMC CMC ota1
+
+.ends int1
+
+* --------------------------------------------------------------------------
+* Capacitor and switch network
+* --------------------------------------------------------------------------
+* SP and SN are the summing nodes, OUTP and OUTN the amplifier outputs.
+
+.subckt int1_net VDD VSS INP INN VCM VCMI VREFP VREFN VTP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ D0 D1 D2 D3 D0B D1B D2B D3B P1 P1B P1D P1DB P2 P2B P2D P2DB RST CAL SP SN OUTP OUTN
+
 * input select and DAC decode
 XCI   CAL  VSS VSS VDD VDD calb sky130_fd_sc_hd__inv_1
 XRI   RST  VSS VSS VDD VDD rstb sky130_fd_sc_hd__inv_1
@@ -67,18 +84,13 @@ XRS  SP   RST  SN   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0
 XROn OUTP RST  OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XROp OUTP rstb OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ outputs near VCM, both devices needed
 
-* amplifier
-XOTA VDD VSS IBN SN SP OUTP OUTN VCM P1 P1B P2 P2B CHA CHB ota1
-
 * wire estimates
-CWSP  SP   VSS 20f
-CWSN  SN   VSS 20f
+* The wiring of SP, SN, OUTP and OUTN at the amplifier comes from the
+* extracted ota1 core, so only the network's own routing is estimated.
 CWTP  TOPP VSS 40f   $ with the Cs1 top-plate routing
 CWTN  TOPN VSS 40f
-CWOP  OUTP VSS 20f
-CWON  OUTN VSS 20f
 
-.ends int1
+.ends int1_net
 
 * --------------------------------------------------------------------------
 * one 500 fF unit: input or VCM in phi1d, VREFP or VREFN in phi2d

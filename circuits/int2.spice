@@ -6,6 +6,16 @@
 * of x1, so the common-mode charge is the same in both phases.
 
 .subckt int2 VDD VSS IBN XP XN VCM VCMI P1 P1B P1D P1DB P2 P2B P2D P2DB RST OUTP OUTN
+XNET VDD VSS XP XN VCM VCMI P1 P1B P1D P1DB P2 P2B P2D P2DB RST OUTP OUTN SP SN int2_net
+XOTA VDD VSS IBN SN SP OUTP OUTN VCM P1 P1B P2 P2B ota2
+.ends int2
+
+* --------------------------------------------------------------------------
+* capacitor and switch network
+* --------------------------------------------------------------------------
+* SP and SN are the summing nodes, which the loop-gain bench reaches apart
+* from the amplifier.
+.subckt int2_net VDD VSS XP XN VCM VCMI P1 P1B P1D P1DB P2 P2B P2D P2DB RST OUTP OUTN SP SN
 
 XRI RST VSS VSS VDD VDD rstb sky130_fd_sc_hd__inv_1
 
@@ -34,13 +44,10 @@ XRS  SP   RST  SN   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0
 XRON OUTP RST  OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XROP OUTP rstb OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* amplifier
-XOTA VDD VSS IBN SN SP OUTP OUTN VCM P1 P1B P2 P2B ota2
-
 * wire estimates
 CWSP SP   VSS 10f
 CWSN SN   VSS 10f
 CWOP OUTP VSS 20f
 CWON OUTN VSS 20f
 
-.ends int2
+.ends int2_net

@@ -5,8 +5,8 @@
 .subckt ladder VREFP VREFN VSS R3P R1P VTP VCM R1N R3N VCMI
 
 * Every element is one 6.25 kohm unit (0.69 x 12.155 um, about 62.5 mV).
-* The 12.5 mV pieces next to VCM are five units in parallel, so every
-* ratio is set by unit matching rather than by the end resistance.
+* The fine pieces next to VCM are units in parallel, so every ratio is set
+* by unit matching rather than by the end resistance.
 
 * upper coarse segments, 62.5 mV each
 XRU7  VREFP NP7   VSS sky130_fd_pr__res_high_po_0p69 l=12.155   $ 6.25 kohm unit, body sigma 0.7%
@@ -17,32 +17,43 @@ XRU3  NP4   R3P   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
 XRU2  R3P   NP2   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
 XRU1  NP2   R1P   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
 
-* upper fine pieces, 12.5 mV each
-XRFP0A R1P   NP08  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP0B R1P   NP08  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP0C R1P   NP08  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP0D R1P   NP08  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP0E R1P   NP08  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP1A NP08  NP06  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP1B NP08  NP06  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP1C NP08  NP06  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP1D NP08  NP06  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP1E NP08  NP06  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP2A NP06  NP04  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP2B NP06  NP04  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP2C NP06  NP04  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP2D NP06  NP04  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP2E NP06  NP04  VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP3A NP04  VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP3B NP04  VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP3C NP04  VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP3D NP04  VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP3E NP04  VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP4A VTP   VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP4B VTP   VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP4C VTP   VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP4D VTP   VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
-XRFP4E VTP   VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+* upper fine pieces, 20.8, 20.8, 6.9, 6.9 and 6.9 mV
+* VTP sits two 9-unit pieces above VCM (13.9 mV), so that the trim span
+* clears 3.7 mV with the low-cap LSB. The pieces add up to one unit, which
+* keeps R1P and every other tap where it was.
+XRFP0A R1P   NF1   VSS sky130_fd_pr__res_high_po_0p69 l=12.155   $ 3 units in parallel
+XRFP0B R1P   NF1   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP0C R1P   NF1   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP1A NF1   NF2   VSS sky130_fd_pr__res_high_po_0p69 l=12.155   $ 3 units in parallel
+XRFP1B NF1   NF2   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP1C NF1   NF2   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP2A NF2   VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155   $ 9 units in parallel
+XRFP2B NF2   VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP2C NF2   VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP2D NF2   VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP2E NF2   VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP2F NF2   VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP2G NF2   VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP2H NF2   VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP2I NF2   VTP   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP3A VTP   NT    VSS sky130_fd_pr__res_high_po_0p69 l=12.155   $ 9 units in parallel
+XRFP3B VTP   NT    VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP3C VTP   NT    VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP3D VTP   NT    VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP3E VTP   NT    VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP3F VTP   NT    VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP3G VTP   NT    VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP3H VTP   NT    VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP3I VTP   NT    VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP4A NT    VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155   $ 9 units in parallel
+XRFP4B NT    VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP4C NT    VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP4D NT    VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP4E NT    VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP4F NT    VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP4G NT    VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP4H NT    VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
+XRFP4I NT    VCM   VSS sky130_fd_pr__res_high_po_0p69 l=12.155
 
 * lower fine pieces, 12.5 mV each
 XRFN0A VCM   NN02  VSS sky130_fd_pr__res_high_po_0p69 l=12.155

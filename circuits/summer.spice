@@ -6,6 +6,16 @@
 * With CAL high the u capacitors stay on VCM, as the first integrator's do.
 
 .subckt summer VDD VSS IBN UP UN X1P X1N X2P X2N VCM VCMI P1 P1B P2 P2B CAL OUTP OUTN
+XNET VDD VSS UP UN X1P X1N X2P X2N VCM VCMI P1 P1B P2 P2B CAL OUTP OUTN SP SN summer_net
+XAMP VDD VSS IBN SN SP OUTP OUTN VCM P1 P1B P2 P2B sumamp
+.ends summer
+
+* --------------------------------------------------------------------------
+* capacitor and switch network
+* --------------------------------------------------------------------------
+* SP and SN are the summing nodes, which the loop-gain bench reaches apart
+* from the amplifier.
+.subckt summer_net VDD VSS UP UN X1P X1N X2P X2N VCM VCMI P1 P1B P2 P2B CAL OUTP OUTN SP SN
 
 * u switch decode
 XCI  CAL  VSS VSS VDD VDD calb sky130_fd_sc_hd__inv_1
@@ -32,16 +42,13 @@ XRSN SN   P2  VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.
 XRON OUTP P2  OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XROP OUTP P2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* amplifier
-XAMP VDD VSS IBN SN SP OUTP OUTN VCM P1 P1B P2 P2B sumamp
-
 * wire estimates
 CWSP SP   VSS 10f
 CWSN SN   VSS 10f
 CWOP OUTP VSS 30f   $ to four comparators
 CWON OUTN VSS 30f
 
-.ends summer
+.ends summer_net
 
 * --------------------------------------------------------------------------
 * input branches of one and two 100 fF units

@@ -69,3 +69,33 @@ def test_missing_code_fails():
 def test_bad_file_fails(name):
     with pytest.raises(ValueError):
         trim.read_sweep(CASES / name)
+
+
+def ends(offset, lsb=LSB):
+    return {code: offset + (code - 15.5) * lsb for code in (16, 0, 31)}
+
+
+def test_reach_of_centred_offset():
+    result = trim.reach(ends(0.0))
+    assert result["lsb"] == pytest.approx(LSB)
+    assert result["untrimmed"] == pytest.approx(0.0, abs=1e-12)
+    assert result["margin_lsb"] == pytest.approx(15.5)
+
+
+def test_reach_shrinks_with_offset():
+    assert trim.reach(ends(10 * LSB))["margin_lsb"] == pytest.approx(5.5)
+    assert trim.reach(ends(-10 * LSB))["margin_lsb"] == pytest.approx(5.5)
+
+
+def test_offset_outside_range_is_negative_margin():
+    assert trim.reach(ends(20 * LSB))["margin_lsb"] == pytest.approx(-4.5)
+
+
+def test_reach_refuses_reversed_ends():
+    with pytest.raises(ValueError):
+        trim.reach(ends(0.0, lsb=-LSB))
+
+
+def test_reach_refuses_full_sweep():
+    with pytest.raises(ValueError):
+        trim.reach(ideal())

@@ -49,3 +49,21 @@ def figures(offsets):
         "span": min(values[-1] - untrimmed, untrimmed - values[0]),
         "untrimmed": untrimmed,
     }
+
+
+def reach(offsets):
+    """Trim reach of a run at codes 16, 0 and 31, in volts and LSB.
+
+    The margin is how far, in LSB, the end codes still bracket zero. A
+    negative margin means the offset lies outside the trim range.
+    """
+    if sorted(offsets) != [0, 16, CODES - 1]:
+        raise ValueError(f"a reach run needs the codes 0, 16 and {CODES - 1} once")
+    lsb = (offsets[CODES - 1] - offsets[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise ValueError("the end codes are not in order, so the trim has no reach")
+    return {
+        "lsb": lsb,
+        "untrimmed": offsets[16] - (16 - MIDDLE) * lsb,
+        "margin_lsb": min(offsets[CODES - 1], -offsets[0]) / lsb,
+    }

@@ -1,0 +1,106 @@
+trim_reach  first integrator offset at the end and middle codes
+* ==========================================================================
+* trim_reach.sp  first integrator offset at trim codes 16, 0 and 31
+* ==========================================================================
+.include ../circuits/int1.spice
+
+.param tclk=976.5625n
+.param tstart=100n
+
+vdd  vdd 0 {vdd}
+vex  vex 0 {vdd}
+
+* balanced bridge, shorted away by CAL_SHORT
+r1 vex inp 5k
+r2 inp 0   5k
+r3 vex inn 5k
+r4 inn 0   5k
+
+* references, ladder and bias
+vrp  refp 0 {vdd / 2 + 0.5}
+vrn  refn 0 {vdd / 2 - 0.5}
+rrp  refp vrefp 50
+rrn  refn vrefn 50
+xlad vrefp vrefn 0 r3p r1p vtp vcm r1n r3n vcmi ladder
+ibias 0 ibias 10u
+xbia 0 ibias ib1 ib2 ibs ibc0 ibc1 ibc2 ibc3 bias
+vib2 vdd ib2 0
+vibs vdd ibs 0
+vic0 vdd ibc0 0
+vic1 vdd ibc1 0
+vic2 vdd ibc2 0
+vic3 vdd ibc3 0
+
+* clock
+vclk clks 0 pulse(0 {vdd} {tstart} 2n 2n {tclk / 2 - 2n} {tclk})
+rclk clks clk 50
+xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat cha chb clkgen
+clat lat 0 20f
+
+* DAC at y = 0: two units up, two down
+vd0  d0  0 {vdd}
+vd1  d1  0 {vdd}
+vd2  d2  0 0
+vd3  d3  0 0
+vd0b d0b 0 0
+vd1b d1b 0 0
+vd2b d2b 0 {vdd}
+vd3b d3b 0 {vdd}
+
+* --------------------------------------------------------------------------
+* Trim code, reset and input short
+* --------------------------------------------------------------------------
+* The first six cycles are one reset, while the output common mode settles
+* from the power-up operating point. Each code then lasts three cycles: x1
+* is read at the end of phi1 of the first and of the third, two
+* integrations apart, and the reset follows in phi2 of the third. Both
+* reads of a code fall in the same phase and chopper state, so the chopped
+* ota1 offset cancels from the difference.
+.param tcode = {3 * tclk}
+.param tfirst = {tstart + 20n + 6 * tclk}
+.param treset = {tfirst + 2.5 * tclk}
+.param tlow = {tfirst - tclk / 2 + tcode}
+.param thigh = {tfirst - tclk / 2 + 2 * tcode}
+.csparam tclk = {tclk}
+.csparam tstart = {tstart}
+
+* codes 16, 0 and 31, one code each three cycles
+vt0 trim0 0 pwl(0 0 {thigh} 0 {thigh + 2n} {vdd})
+vt1 trim1 0 pwl(0 0 {thigh} 0 {thigh + 2n} {vdd})
+vt2 trim2 0 pwl(0 0 {thigh} 0 {thigh + 2n} {vdd})
+vt3 trim3 0 pwl(0 0 {thigh} 0 {thigh + 2n} {vdd})
+vt4 trim4 0 pwl(0 {vdd} {tlow} {vdd} {tlow + 2n} 0 {thigh} 0 {thigh + 2n} {vdd})
+vrst rst 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 2n} 0 {treset} 0
++ {treset + 2n} {vdd} {tfirst + tcode} {vdd}) r={tfirst}
+vcal cal 0 {vdd}
+
+xint vdd 0 ib1 inp inn vcm vcmi vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
++ d0 d1 d2 d3 d0b d1b d2b d3b p1 p1b p1d p1db p2 p2b p2d p2db cha chb rst cal x1p x1n int1
+
+cl1p x1p 0 420f
+cl1n x1n 0 420f
+
+* Both reads of a code are two cycles apart, in one phase and chopper
+* state, so the chopped ota1 offset cancels as it does in the loop.
+.option method=trap
+
+.control
+set noaskquit
+save v(x1p) v(x1n)
+tran 10n 15.2u
+let x1 = v(x1p) - v(x1n)
+echo "code offset_v" > trim_reach.dat
+let index = 0
+foreach code 16 0 31
+  let edge = tstart + (6 + 3 * index) * tclk
+  let ta = edge + 0.45 * tclk
+  let tb = edge + 2.45 * tclk
+  meas tran x1a find x1 at=$&ta
+  meas tran x1b find x1 at=$&tb
+  let offset = (x1b - x1a) / 2
+  echo "$code $&offset" >> trim_reach.dat
+  let index = index + 1
+end
+rusage elapsed
+.endc
+.end

@@ -1,0 +1,67 @@
+# ==========================================================================
+# cpu_table.py  run time per bench from the sign-off logs
+# ==========================================================================
+"""Sums the time that ngspice reports at the end of each run.
+
+Every deck ends with `rusage elapsed`. A run is one ngspice process on one
+thread, so on a machine with a free core for each job its elapsed time is
+its CPU time.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+PATTERN = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+
+
+def run_seconds(log):
+    """Seconds of one run, or None when the log holds no such line."""
+    found = PATTERN.findall(Path(log).read_text(errors="replace"))
+    return float(found[-1]) if found else None
+
+
+def collect(spec):
+    """{bench: [(run, seconds or None)]} for every run folder under spec/."""
+    benches = {}
+    for log in sorted(Path(spec).glob("*/*/run.log")):
+        bench, run = log.parent.parent.name, log.parent.name
+        benches.setdefault(bench, []).append((run, run_seconds(log)))
+    return benches
+
+
+def table(benches):
+    rows = [("Bench", "Runs", "Total (s)", "Largest run (s)")]
+    total = 0.0
+    missing = []
+    for bench, runs in sorted(benches.items()):
+        seconds = [value for _, value in runs if value is not None]
+        missing += [f"{bench}/{run}" for run, value in runs if value is None]
+        total += sum(seconds)
+        rows.append((bench, str(len(runs)), f"{sum(seconds):.0f}", f"{max(seconds, default=0):.0f}"))
+    rows.append(("all", str(sum(len(runs) for runs in benches.values())), f"{total:.0f}", ""))
+    widths = [max(len(row[column]) for row in rows) for column in range(4)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows[1:]]
+    lines.append(rule)
+    return "\n".join(lines), missing
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", nargs="?", default="build/signoff/lodrift/spec")
+    arguments = parser.parse_args()
+    benches = collect(arguments.spec)
+    if not benches:
+        sys.exit(f"{arguments.spec}: no run logs")
+    text, missing = table(benches)
+    print(text)
+    if missing:
+        print("no time in: " + ", ".join(missing))
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
