@@ -12,7 +12,9 @@ lodrift design review
 The architecture was reviewed before design work by reviewers who had only
 the specification, the plan and the locked limits. Each finding below was
 shown with a failing case, and the plan was fixed before any circuit was
-drawn. Findings S1 and S2 come from a second reading of the plan.
+drawn. Findings S1 and S2 come from a second reading of the plan. R9 to R15
+come from a review of the first landed circuit, and R16 to R19 from a
+second reading of the plan as revised after them.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +34,8 @@ drawn. Findings S1 and S2 come from a second reading of the plan.
      - blocks offset_trimmed and offset_trimmed_mc
      - ota2 pair sized for sigma(Vos2) of 1 mV or less. The model carries
        the offsets of ota2, sumamp and each comparator from block runs.
-     - stab_ota2 estimates sigma(Vos2) at every corner, held to 1 mV by
-       the project row offset_ota2. The calib
+     - offset_ota2 over 20 fixed seeds of the kit's mismatch at ss_cold,
+       its sigma held to 1 mV by the project row offset_ota2. The calib
        bench at every corner and over 20 seeds is not built yet and is
        listed in signoff/pending.
    * - R2
@@ -55,8 +57,8 @@ drawn. Findings S1 and S2 come from a second reading of the plan.
        two-pole response at beta x GBW = 4.1 MHz needs 405 to 430 ns.
      - settling margin below zero
      - gm1 of at least 160 uS and 12 uA slew current a side at ss_hot.
-     - settle, row settling at every corner. The run on the extracted core
-       is listed in signoff/pending.
+     - settle, row settling at every corner on the extracted ota1 core,
+       in both configurations.
    * - R5
      - ota1 stability was checked in the integration network only. In
        integrator reset beta is 1 and the margin falls to about 45 degrees.
@@ -80,8 +82,8 @@ drawn. Findings S1 and S2 come from a second reading of the plan.
      - Mid-rail switches are transmission gates sized to settle 10 tau in
        468 ns at their lowest conductance over 0.3 to 1.3 V, bridge
        included.
-     - switch, project row switch_settling at every corner. The crossing runs
-       are listed in signoff/pending.
+     - switch, project row switch_settling at every corner, and the
+       crossing runs of `make crossings`.
    * - R8
      - 28 whole-modulator runs of an unmeasured 8 minutes each did not fit
        the 30 minute CI aim.
@@ -111,4 +113,85 @@ drawn. Findings S1 and S2 come from a second reading of the plan.
      - settle and stab_ota1 run on the extracted ota1 core in a
        configuration of kind analog, under the same limits, and the model
        takes its ota1 parameters from that netlist.
-     - Not built yet (the core is not drawn). Listed in signoff/pending.
+     - settle in signoff/ota1.toml on the extracted core at every corner.
+       The model is not built yet and is listed in signoff/pending.
+   * - R9
+     - The trim bench read x1 once in phi1 and once in phi2, in opposite
+       chopper states. A 1 mV offset planted in ota1's pair moved the
+       smallest step to -3310 uV and the span to 1.84 mV.
+     - trim rows untrue under mismatch
+     - Both reads of a code fall at the end of phi1, two cycles apart, in
+       one chopper state, with both integrations of opposite states
+       between them.
+     - tests/test_trim_pair_offset.py plants +1 and -1 mV in one side of
+       ota1's pair in a copy and runs trimdac at tt. Every trim figure
+       moved by less than 1 uV.
+   * - R10
+     - settle and the stability benches used a hand copy of the int1
+       network with behavioural phase and DAC sources.
+     - settling and pm rows judged another circuit
+     - The benches place int1_net, ota1, int2, the summer, the ladder,
+       the quantizer and clkgen from circuits/. settle has CLK through
+       50 ohm with 2 ns edges and D through kit gates. The AC benches hold
+       the phase pins at DC.
+     - settle, stab_ota1, stab_ota2 and stab_sum at every corner
+   * - R11
+     - Fold sinks at gm/ID 9 and loads outside the chopper gave about
+       1.5e-10 V^2 sampled thermal and 2.4e-11 V^2 unchopped flicker.
+     - stretch DR left with 0.7 dB
+     - Loads and PMOS cascodes inside a load chopper at the cascode
+       sources, sinks at gm/ID about 6.6, excess factor about 3.8.
+     - noise_ota1 at every corner, project row noise_ota1
+   * - R12
+     - A whole-modulator run cost 744 s of one core, and CI 314
+       CPU-minutes.
+     - CI cannot land on a small machine
+     - Levers of section 9 of the plan, measured one by one.
+     - dcmean prints tran_points and mosfets. CPU per bench is in the
+       verification document.
+   * - R13
+     - offset_ota2 came from typed-in mismatch coefficients.
+     - figure not from a simulation
+     - A fixed-seed mismatch run of ota2 in unity feedback.
+     - offset_ota2, 20 samples at ss_cold, statistic sigma
+   * - R14
+     - The trim span was 3.593 mV at the low-cap crossings, 2.6% over its
+       limit before mismatch.
+     - trim_span may fail under mismatch
+     - VT raised to 2/9 of a 62.5 mV ladder segment (13.9 mV), for a span
+       of about 4.3 mV at tt.
+     - trimdac at every corner, the crossing runs and trim_reach over 20
+       seeds at ss_cold
+   * - R15
+     - The start of a whole-modulator run was decided by numerical noise.
+     - figures not reproducible across solver settings
+     - RST_INT is held high through the supply ramp and released at a
+       clock edge, with one reset cycle before the window.
+     - dcmean, figures compared before and after each solver change
+   * - R16
+     - stab_ota1 broke the common-mode loop between two halves of ota1,
+       which do not exist in the extracted netlist.
+     - blocked the extracted runs
+     - ota1 has CMO and LG ports that int1 joins, and int1's network is
+       the subcircuit int1_net.
+     - stab_ota1 on the extracted core at every corner
+   * - R17
+     - An excess factor of 2.5 needs sinks at gm/ID 2 to 2.6, which costs
+       int1 its negative swing at ss_cold.
+     - noise repair unreachable as planned
+     - Sinks at gm/ID about 6.6 and the ota1 line at 1.2e-10 V^2.
+     - noise_ota1 at every corner, swing gain printed by stab_ota1
+   * - R18
+     - .noise runs with the choppers frozen, so an in-band integral
+       cannot show the chopper's effect.
+     - the planned noise row failed by construction
+     - Three estimates from .noise, whose sum is held to the line.
+     - noise_ota1 at every corner
+   * - R19
+     - The named levers gave at most 1.9 times, and CI would take about
+       353 CPU-minutes.
+     - CI cannot land on a small machine
+     - Integration method and strobe window judged again once the reset
+       pins the start. ci_time stays pending at its measured figure while
+       it is missed.
+     - CPU table in the verification document

@@ -204,3 +204,89 @@ on the schematic. The fix is in the circuit or bench as it stands now.
        within 8 mV of a threshold. The bench prints this count as
        diag_decision_slips.
      - dcmean at 0.35 FS, ff_cold, ss_cold and tt
+
+7 Revised ota1, drawn core and benches on the real blocks
+=========================================================
+
+The failures below were met while the first integrator's amplifier was
+revised and drawn and the benches were moved onto the blocks from
+`circuits/`. Runs on the drawn core say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - ota1 gain 55.3 dB at ss_cold and 59.2 dB at ss_hot after the
+       loads moved inside the chopper
+     - The PMOS loads sat at 0.16 to 0.23 V across them against a
+       saturation voltage of 0.17 to 0.21 V.
+     - Narrower triode device under the PMOS cascode replica. Gain 64.1
+       to 67.1 dB.
+     - stab_ota1, tt, and open-loop decks at each corner
+   * - x1 common mode 38 mV below VCM, up to 65 mV at ss_cold
+     - The load replica diode ran at about 1.2 V across it while the
+       loads run at about 0.25 V.
+     - Replica cascoded (XMPRK), so it runs at the loads' drain voltage.
+       The gap at the load gates is within 23 mV at every corner.
+     - settle, tt
+   * - Full-gain output range of +/-0.45 V at ss_hot
+     - The fold sinks need 0.32 V there, which lifts the fold nodes to
+       0.40 V.
+     - Wider sinks and a longer fold-level device, for +/-0.47 V. The
+       swing gain is printed by stab_ota1. Still short of the +/-0.5 V
+       that x1 reaches at full scale, where the gain falls by about 6 dB.
+     - stab_ota1, ss_hot, swing_gain_db
+   * - Minimum metal-3 area (7 KLayout and 21 Magic markers)
+     - A port met in one routing channel only got a 0.4 um trunk.
+     - Trunks are at least 1 um long.
+     - ota1 drc
+   * - Via2 enclosure (via2.5, via2.4a)
+     - The metal-2 pad under the VSS via stack to the guard ring was
+       0.34 um wide.
+     - Pad 0.40 um wide.
+     - ota1 drc
+   * - A 1 mV offset planted in ota1's pair moved the untrimmed offset by
+       1014 uV, although both reads of a code were in one chopper state
+     - The chopper divider, an edge-triggered flip-flop with its inverted
+       output fed back, toggled at random under 10 ns time steps. CHA
+       stayed high for several cycles in gear and ran in a pattern of
+       three cycles with the trapezoidal method, so the chopper did not
+       chop in the trim sweep. The phases bench, at 0.2 ns steps, had
+       shown clean toggling.
+     - A master latch open in phi2 and a slave latch open in phi1, which
+       the 20 ns non-overlap keeps apart. Every trim figure then moved by
+       less than 1 uV.
+     - tests/test_trim_pair_offset.py, trimdac at tt
+   * - Trim steps of 251 to 374 uV alternating from code to code on the
+       extracted core, untrimmed offset 325 uV
+     - The layout's parasitic capacitances differ between the two sides
+       of the choppers, so the residual after two integrations depends on
+       which chopper state comes first, and codes of three cycles started
+       in alternate states.
+     - Codes of two cycles with no reset between them, so every code
+       starts in the same chopper state.
+     - trimdac, tt, extracted
+   * - stab_ota2 margins of 0 degrees at ss_cold, ss_hot and ff_cold
+     - The operating-point servos on the summing nodes were wired for
+       positive feedback, since SN drives the amplifier's positive input.
+       At tt Newton's method had found the unstable balance point.
+     - SN is driven with VCMI less half the output difference. Margins of
+       70.5 to 75.3 degrees at every corner.
+     - stab_ota2, every corner
+   * - stab_sum took 90 s of CPU for 9 s of analysis
+     - ngspice expanded the netlist three times (the first load and two
+       resets), and its expansion time grows faster than the device
+       count: ten loop copies each with a quantizer took 93 s to expand.
+     - Probes switched by alter instead of reset, and the differential
+       and common-mode probes share one copy of the symmetric network.
+       The margins are unchanged to 0.001 degrees.
+     - stab_sum, tt
+   * - The trim sweep took 320 s of CPU at tt
+     - Gear integration on 102 cycles.
+     - Trapezoidal method, 114 s, with every trim figure within 3 uV of
+       gear. Codes of two cycles then shortened the sweep to 70 cycles.
+     - trimdac, tt
