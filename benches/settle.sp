@@ -2,160 +2,141 @@ int1 settling of a full DAC step
 * ==========================================================================
 * settle.sp  int1 full-step settling in phi2
 * ==========================================================================
-* Two reset cycles, then x1 is taken to -0.5 V with u = +0.5 V and y = +1 V.
-* The next phi2 applies y = -0.5 V, so x1 steps by u - y = +1 V to +0.5 V,
-* and this last phi2 lasts 2 us to give the final value.
+* One reset cycle, then x1 is taken to -0.5 V with u = +0.5 V and y = +1 V.
+* The next phi2 applies y = -0.5 V, so x1 steps by u - y = +1 V to +0.5 V.
+* The clock then stays low, so this last phi2 lasts to the end of the run
+* and gives the final value.
+.include ../circuits/int1.spice
+.include ../circuits/int2.spice
+.include ../circuits/summer.spice
 
-.param tper  = 976.5625n
-.param tlast = {3*tper}
-.param vcm   = {vdd/2}
-.param vcmi  = {vdd/2 - 0.4375}
-
-* --------------------------------------------------------------------------
-* Supplies, references, input
-* --------------------------------------------------------------------------
-
-vdd   vdd   0 {vdd}
-vvcm  vcm   0 {vcm}
-vvcmi vcmi  0 {vcmi}
-vvrp  vrps  0 {vcm + 0.5}
-vvrn  vrns  0 {vcm - 0.5}
-rrp   vrps  vrefp 50
-rrn   vrns  vrefn 50
-vinp  ins_p 0 {vcm + 0.25}
-vinn  ins_n 0 {vcm - 0.25}
-rinp  ins_p inp 2.5k
-rinn  ins_n inn 2.5k
-ibias vdd   ibias 10u
+.param vin    = 0.5
+.param tclk   = 976.5625n
+.param tstart = 20n
+.param tfinal = 1u
 
 * --------------------------------------------------------------------------
-* Clock phases
-* --------------------------------------------------------------------------
-* Phi1 runs [10, 473] ns and phi2 [498, 962] ns of each cycle, the delayed
-* phases 5 ns later at both edges. Phi1, phi1d and phi2 are all asserted
-* at t = 0, which fixes every floating node for the operating point. Phi2
-* is released within 5 ns and phi1 is not asserted again after the last
-* cycle.
-
-vp1r  p1r  0 pulse(0 {vdd} 10n 2n 2n {tper/2-27n} {tper})
-vp1dr p1dr 0 pulse(0 {vdd} 15n 2n 2n {tper/2-27n} {tper})
-vp2r  p2r  0 pulse(0 {vdd} {tper/2+10n} 2n 2n {tper/2-27n} {tper})
-vp2dr p2dr 0 pulse(0 {vdd} {tper/2+15n} 2n 2n {tper/2-27n} {tper})
-vini1 ini1 0 pwl(0 {vdd} 16n {vdd} 18n 0)
-vini2 ini2 0 pwl(0 {vdd} 3n {vdd} 5n 0)
-vhold hold 0 pwl(0 0 {tlast+tper/2+13n} 0 {tlast+tper/2+14n} {vdd})
-vhdd  holdd 0 pwl(0 0 {tlast+tper/2+18n} 0 {tlast+tper/2+19n} {vdd})
-vlive live 0 pwl(0 1 {tlast+tper/2} 1 {tlast+tper/2+1n} 0)
-
-bp1   p1   0 v = max(v(p1r), v(ini1)) * v(live)
-bp1d  p1d  0 v = max(v(p1dr), v(ini1)) * v(live)
-bp2   p2   0 v = max(max(v(p2r), v(ini2)), v(hold))
-bp2d  p2d  0 v = max(v(p2dr), v(holdd))
-bp1b  p1b  0 v = {vdd} - v(p1)
-bp1db p1db 0 v = {vdd} - v(p1d)
-bp2b  p2b  0 v = {vdd} - v(p2)
-
-* integrator reset for the first two cycles
-vrst  rst  0 pwl(0 {vdd} {2*tper-7n} {vdd} {2*tper-5n} 0)
-brstb rstb 0 v = {vdd} - v(rst)
-
-* --------------------------------------------------------------------------
-* DAC bits
-* --------------------------------------------------------------------------
-* One a unit and side, 1 for VREFP. Reset cycles use y = 0, the third
-* cycle y = +1 V and the last y = -0.5 V. Bits change in phi1 only.
-
-.param tb1 = {2*tper}
-.param tb2 = {3*tper}
-vbp1  bp1v 0 pwl(0 1)
-vbp2  bp2v 0 pwl(0 1 {tb2} 1 {tb2+1n} 0)
-vbp3  bp3v 0 pwl(0 0 {tb1} 0 {tb1+1n} 1 {tb2} 1 {tb2+1n} 0)
-vbn1  bn1v 0 pwl(0 1 {tb1} 1 {tb1+1n} 0 {tb2} 0 {tb2+1n} 1)
-vbn3  bn3v 0 pwl(0 0 {tb2} 0 {tb2+1n} 1)
-vbn4  bn4v 0 pwl(0 0)
-
-* switch gates: pfet to VREFP low, nfet to VREFN high, in phi2d only
-bhp1 hp1 0 v = {vdd} - v(p2d)*v(bp1v)
-blp1 lp1 0 v = v(p2d)*(1 - v(bp1v))
-bhp2 hp2 0 v = {vdd} - v(p2d)*v(bp2v)
-blp2 lp2 0 v = v(p2d)*(1 - v(bp2v))
-bhp3 hp3 0 v = {vdd} - v(p2d)*v(bp3v)
-blp3 lp3 0 v = v(p2d)*(1 - v(bp3v))
-bhn1 hn1 0 v = {vdd} - v(p2d)*v(bn1v)
-bln1 ln1 0 v = v(p2d)*(1 - v(bn1v))
-bhn2 hn2 0 v = {vdd} - v(p2d)*v(bn1v)
-bln2 ln2 0 v = v(p2d)*(1 - v(bn1v))
-bhn3 hn3 0 v = {vdd} - v(p2d)*v(bn3v)
-bln3 ln3 0 v = v(p2d)*(1 - v(bn3v))
-bhn4 hn4 0 v = {vdd} - v(p2d)*v(bn4v)
-bln4 ln4 0 v = v(p2d)*(1 - v(bn4v))
-
-* --------------------------------------------------------------------------
-* One side of int1
+* Supplies, bridge, references, bias
 * --------------------------------------------------------------------------
 
-.subckt side X OUT IN TRIM VCMI VREFP VREFN VDD VSS P1 P2 P1D P1DB
-+ H1 L1 H2 L2 H3 L3 H4 L4
-XU1 T IN VREFP VREFN VDD VSS P1D P1DB H1 L1 unit
-XU2 T IN VREFP VREFN VDD VSS P1D P1DB H2 L2 unit
-XU3 T IN VREFP VREFN VDD VSS P1D P1DB H3 L3 unit
-XU4 T IN VREFP VREFN VDD VSS P1D P1DB H4 L4 unit
+vdd   vdd 0 {vdd}
+vex   vex 0 {vdd}
 
-* top plate
-XT1 T P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XT2 T P2 X    VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bridge of four 5 kohm arms, unbalanced to vin
+r1 vex inp {5k * (1 - vin / vdd)}
+r2 inp 0   {5k * (1 + vin / vdd)}
+r3 vex inn {5k * (1 + vin / vdd)}
+r4 inn 0   {5k * (1 - vin / vdd)}
 
-* trim cap 310 fF, wiring 50 fF
-XCT T    TRIM sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XCW X    VSS  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+vrp  refp 0 {vdd / 2 + 0.5}
+vrn  refn 0 {vdd / 2 - 0.5}
+rrp  refp vrefp 50
+rrn  refn vrefn 50
+xlad vrefp vrefn 0 r3p r1p vtp vcm r1n r3n vcmi ladder
 
-* Cf1, 2 pF
-XCF X    OUT  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-
-* load, Cs2 and Cx1 on virtual grounds, 20 fF wiring
-XCL1 OUT  G1  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCL2 OUT  G2  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCL3 OUT  VSS sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XG1  G1   VDD VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG2  G2   VDD VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends side
-
-* 500 fF unit, input in phi1d, VREFP or VREFN in phi2d
-.subckt unit T IN VREFP VREFN VDD VSS P1D P1DB H L
-XC  T   B     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XIN B   P1D   IN    VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIP B   P1DB  IN    VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRP B   H     VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRN B   L     VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends unit
+ibias 0 ibias 10u
+xbia 0 ibias ib1 ib2 ibs ibc0 ibc1 ibc2 ibc3 bias
+vic0 vdd ibc0 0
+vic1 vdd ibc1 0
+vic2 vdd ibc2 0
+vic3 vdd ibc3 0
 
 * --------------------------------------------------------------------------
-* Integrator
+* Clock, three cycles, then held low
 * --------------------------------------------------------------------------
-* The positive side samples INP onto the inverting input, so x1 gains u - y.
 
-xbias 0 ibias ib1 nc2 nc3 nc4 nc5 nc6 nc7 bias
-xota  vdd 0 ib1 sn sp outp outn vcm p1 p1b p2 p2b vdd 0 ota1
+.param tc1 = {tstart}
+.param tc2 = {tstart + tclk}
+.param tc3 = {tstart + 2 * tclk}
+.param th  = {tclk / 2}
+vclk clks 0 pwl(0 0 {tc1} 0 {tc1 + 2n} {vdd} {tc1 + th} {vdd} {tc1 + th + 2n} 0
++ {tc2} 0 {tc2 + 2n} {vdd} {tc2 + th} {vdd} {tc2 + th + 2n} 0
++ {tc3} 0 {tc3 + 2n} {vdd} {tc3 + th} {vdd} {tc3 + th + 2n} 0)
+rclk clks clk 50
+xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat cha chb clkgen
+clat lat 0 20f
 
-xsp sp outp inp vcm vcmi vrefp vrefn vdd 0 p1 p2 p1d p1db hp1 lp1 hp2 lp2 hp3 lp3 hp3 lp3 side
-xsn sn outn inn vcm vcmi vrefp vrefn vdd 0 p1 p2 p1d p1db hn1 ln1 hn2 ln2 hn3 ln3 hn4 ln4 side
+* --------------------------------------------------------------------------
+* Control inputs and DAC bits
+* --------------------------------------------------------------------------
+* TRIM = 16 and no input short. The reset covers the first cycle and is
+* released just after the second rising clock edge.
+* Thermometer code: y = 0 in the reset cycle, +1 V in the second, -0.5 V
+* in the third. The bits change a quarter period into phi1.
 
-* reset switches
-xrs  sp   rst  sn   0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xron outp rst  outn 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrop outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vt4  trim4 0 {vdd}
+vt0  trim0 0 0
+vt1  trim1 0 0
+vt2  trim2 0 0
+vt3  trim3 0 0
+vcal cal 0 0
+vrst rst 0 pwl(0 {vdd} {tc2 + 10n} {vdd} {tc2 + 12n} 0)
 
-* The 0.1 ns step bounds the time step, and the result moves by less
-* than 0.1 ns between reltol 1e-3 and 1e-5.
-.tran 0.1n {tlast + tper/2 + 2.01u}
+.param tb2 = {tc2 + tclk / 4}
+.param tb3 = {tc3 + tclk / 4}
+vs0 s0 0 {vdd}
+vs1 s1 0 pwl(0 {vdd} {tb3} {vdd} {tb3 + 2n} 0)
+vs2 s2 0 pwl(0 0 {tb2} 0 {tb2 + 2n} {vdd} {tb3} {vdd} {tb3 + 2n} 0)
+vs3 s3 0 pwl(0 0 {tb2} 0 {tb2 + 2n} {vdd} {tb3} {vdd} {tb3 + 2n} 0)
+
+* drivers, kit cells as in the quantizer's output
+xd0  s0 0 0 vdd vdd d0  sky130_fd_sc_hd__buf_1
+xd1  s1 0 0 vdd vdd d1  sky130_fd_sc_hd__buf_1
+xd2  s2 0 0 vdd vdd d2  sky130_fd_sc_hd__buf_1
+xd3  s3 0 0 vdd vdd d3  sky130_fd_sc_hd__buf_1
+xd0b s0 0 0 vdd vdd d0b sky130_fd_sc_hd__inv_1
+xd1b s1 0 0 vdd vdd d1b sky130_fd_sc_hd__inv_1
+xd2b s2 0 0 vdd vdd d2b sky130_fd_sc_hd__inv_1
+xd3b s3 0 0 vdd vdd d3b sky130_fd_sc_hd__inv_1
+
+* --------------------------------------------------------------------------
+* First integrator and its loads
+* --------------------------------------------------------------------------
+
+xi1 vdd 0 ib1 inp inn vcm vcmi vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
++ d0 d1 d2 d3 d0b d1b d2b d3b p1 p1b p1d p1db p2 p2b p2d p2db cha chb rst cal x1p x1n int1
+xi2 vdd 0 ib2 x1p x1n vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rst x2p x2n int2
+xsu vdd 0 ibs inp inn x1p x1n x2p x2n vcm vcmi p1 p1b p2 p2b cal wp wn summer
+
+* x1 routing, the modulator's wire estimate
+cwx1p x1p 0 30f
+cwx1n x1n 0 30f
+
+* --------------------------------------------------------------------------
+* Operating point
+* --------------------------------------------------------------------------
+* The summing nodes and the common-mode control of each integrator float
+* at DC. The summing nodes start at VCMI. The first integrator's
+* common-mode control takes the level that puts x1 at VCM from a servo
+* that opens 1 ns into the run, so the run starts as from a settled
+* common-mode loop rather than from leakage levels.
+
+.ic v(xi1.sp)={vdd / 2 - 0.4375} v(xi1.sn)={vdd / 2 - 0.4375}
+.ic v(xi2.sp)={vdd / 2 - 0.4375} v(xi2.sn)={vdd / 2 - 0.4375}
+esrv srv 0 vol='vdd - 1.25 + 100 * (0.5 * (v(x1p) + v(x1n)) - v(vcm))'
+ssrv srv xi1.cmc gsrv 0 servo
+vgsrv gsrv 0 pwl(0 1 1n 1 2n 0)
+.model servo sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* x1 moves by less than 1 uV after the first 0.5 us of the last phi2, so
+* 1 us of it gives the final value. The time step stays at 0.5 ns. The
+* chopper and phase edges come from inside clkgen, where no source
+* breakpoint marks them, and steps of 1 ns or more misplaced x1 by 25 mV
+* across the chopper edge before the step.
+.param tstop = {tc3 + th + 40n + tfinal}
+.tran 0.5n {tstop}
 
 .control
 set noaskquit
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(x1p) v(x1n) v(p2) v(vcm)
 run
-let vod = v(outp) - v(outn)
-wrdata settle.dat vod v(p2)
+let vod = v(x1p) - v(x1n)
+wrdata settle.dat vod v(p2) v(x1p) v(x1n) v(vcm)
+rusage time
+rusage elapsed
 .endc
 
 .end
