@@ -34,7 +34,7 @@ CROSSINGS := ss_cold_nominal,ff_hot_low_supply,ff_cold_high_passives,ss_cold_low
 SHORTEST  := phases switch cmp_threshold stab_ota1 settle noise_ota1 stab_ota2 offset_ota2 stab_sum trimdac trim_reach
 
 crossings: tables gds
-	signoff sim signoff/crossings.toml $(SHORTEST) --corner $(CROSSINGS) --out build/crossings -j 2 \
+	signoff sim signoff/crossings.toml $(SHORTEST) --corner $(CROSSINGS) --samples 0 --out build/crossings -j 4 \
 	  > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # Python measurement tests

@@ -242,7 +242,7 @@ echo "diag_tap_vcm_mv = $&e_vcm"
 echo "diag_tap_r1n_mv = $&e_r1n"
 echo "diag_tap_r3n_mv = $&e_r3n"
 echo "diag_tap_vcmi_mv = $&e_vcmi"
-rusage elapsed
+rusage all
 .endc
 
 .end

@@ -7,6 +7,8 @@ dcmean  whole modulator from the supply ramp on a DC bridge input
 .param vin=0
 .param tclk=976.5625n
 .param tramp=2u
+.param startup=32
+.param tcontrol=5n
 
 * supply and bridge excitation, separate sources
 vdd   vdd 0 pwl(0 0 {tramp} {vdd})
@@ -30,14 +32,27 @@ ibias 0 ibias pwl(0 0 {tramp} 10u)
 vclk clks 0 pulse(0 {vdd} {tramp} 2n 2n {tclk / 2 - 2n} {tclk})
 rclk clks clk 50
 
-* control inputs: TRIM = 16, no reset, no input short
+* control inputs: TRIM = 16, no input short
 vt4  trim4 0 pwl(0 0 {tramp} {vdd})
 vt0  trim0 0 0
 vt1  trim1 0 0
 vt2  trim2 0 0
 vt3  trim3 0 0
-vrst rst 0 0
 vcal cal 0 0
+
+* --------------------------------------------------------------------------
+* Integrator reset
+* --------------------------------------------------------------------------
+* RST_INT follows the supply up and falls just after the first rising
+* clock edge, as the calibration engine holds it through its own reset, so
+* the run starts from a known state and not from numerical noise. It is
+* high again for cycle 32 alone, after the start-up cycles and just ahead
+* of the 128-cycle window. Both edges come tcontrol after a rising clock
+* edge, where the engine's outputs change.
+.param trelease = {tramp + tcontrol}
+.param treset   = {tramp + startup * tclk + tcontrol}
+vrst rst 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease + 2n} 0
++ {treset} 0 {treset + 2n} {vdd} {treset + tclk} {vdd} {treset + tclk + 2n} 0)
 
 * --------------------------------------------------------------------------
 * Time-step breakpoints through each latch strobe
@@ -68,16 +83,22 @@ cd2 d2 0 5f
 cd3 d3 0 5f
 
 * KLU solves this netlist 1.4 times faster than Sparse. The 10 ns step lets
-* the local error control set the pace between edges. The trapezoidal
-* method and a looser trtol were tried and changed the start-up waveform.
+* the local error control set the pace between edges. trtol = 20 and a
+* strobe window cut to 4 ns ran in 283 to 308 s, but steps of 2 to 5 ns
+* after that window let decided set-reset latches swap states before phi2,
+* and one run at tt then read 100 start-up cycles. The trapezoidal method
+* held the ota2 output common mode 50 to 150 mV off at ss_cold.
 .option klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm)
-* 2 us ramp, then 160.5 clock cycles
-tran 10n 158.74u
+* 2 us ramp, 32 start-up cycles, the reset cycle and 128 cycles, ending in phi2
+tran 10n 159.72u
+let tran_points = length(time)
+echo "tran_points = $&tran_points"
 wrdata dcmean.dat v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm)
+rusage all
 .endc
 .end

@@ -2,6 +2,7 @@
 # dcmean_post.py  figures of the whole-modulator DC run
 # ==========================================================================
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,19 +13,70 @@ import bitstream  # noqa: E402
 
 RAMP = 2e-6
 STARTUP = 32
+RESET = 1
 WINDOW = 128
 CM_TOLERANCE = 0.05
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet\w*")
 
-data = bitstream.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "dcmean.dat")
+
+def logical_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = re.sub(r"\s\$.*", "", raw).strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    return lines
+
+
+def mosfet_count(deck):
+    """MOSFETs of the flattened netlist, counted through every subcircuit from the top."""
+    deck = Path(deck)
+    lines = []
+    for line in logical_lines(deck):
+        words = line.split()
+        if words[0].lower() == ".include" and not words[1].startswith("/"):
+            lines += logical_lines(deck.parent / words[1].strip("'\""))
+        else:
+            lines.append(line)
+
+    # ngspice keeps the first definition of a subcircuit and ignores the rest
+    cells = {}
+    top = []
+    body = top
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            body = [] if words[1] in cells else cells.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            body = top
+        elif words[0] in (".control", ".end"):
+            break
+        elif words[0].startswith("x"):
+            body.append([word for word in words if "=" not in word][-1])
+
+    def count(instances):
+        return sum(1 if MOSFET.fullmatch(cell) else count(cells.get(cell, [])) for cell in instances)
+
+    return count(top)
+
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+data = bitstream.read_wrdata(folder / "dcmean.dat")
 times = data["time"]
 vdd = float(data["v(vdd)"][-1])
 vin = float(data["v(vinref)"][-1])
-cycles = np.arange(STARTUP + WINDOW)
+cycles = np.arange(STARTUP + RESET + WINDOW)
+window = cycles[STARTUP + RESET:]
 
 # bits in the middle of phi2, after the latch
-decisions = RAMP + (cycles + 0.75) * bitstream.PERIOD
+decisions = RAMP + (window + 0.75) * bitstream.PERIOD
 bits = [bitstream.sample(times, data[f"v(d{index})"], decisions) for index in range(4)]
-levels = bitstream.output_levels(bits, vdd)[STARTUP:]
+levels = bitstream.output_levels(bits, vdd)
 
 # amplifier output common modes at the end of phi1
 holds = RAMP + (cycles + 0.45) * bitstream.PERIOD
@@ -36,12 +88,12 @@ for positive, negative in (("x1p", "x1n"), ("x2p", "x2n"), ("wp", "wn")):
 startup = bitstream.startup_cycles(commons, vcm, CM_TOLERANCE)
 
 # decisions against an ideal quantizer on the summer output at the strobe
-strobes = RAMP + (cycles[STARTUP:] + 0.49) * bitstream.PERIOD
+strobes = RAMP + (window + 0.49) * bitstream.PERIOD
 summer = (bitstream.sample(times, data["v(xdut.wp)"], strobes)
           - bitstream.sample(times, data["v(xdut.wn)"], strobes))
 slips = int(np.count_nonzero(levels != bitstream.quantize(summer)))
 
-start = RAMP + STARTUP * bitstream.PERIOD
+start = RAMP + window[0] * bitstream.PERIOD
 power = bitstream.average_power(times, data["v(vdd)"], data["i(vdd)"], start, start + WINDOW * bitstream.PERIOD)
 
 print(f"mean_y = {levels.mean():.6f}")
@@ -49,3 +101,4 @@ print(f"mean_err_pct = {bitstream.mean_error_pct(levels, vin):.4f}")
 print(f"supply_mw = {power * 1e3:.5f}")
 print(f"startup_cycles = {startup}")
 print(f"diag_decision_slips = {slips}")
+print(f"mosfets = {mosfet_count(folder / 'run.sp')}")

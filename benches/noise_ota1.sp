@@ -85,7 +85,7 @@ noise v(outp,outn) vts dec 20 10 100meg 1
 setplot noise1
 write noise_spectra.raw
 rusage time
-rusage elapsed
+rusage all
 .endc
 
 .end

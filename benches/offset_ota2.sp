@@ -34,6 +34,6 @@ let vos = (v(outp) - v(outn)) * 1000
 let ocm = (0.5 * (v(outp) + v(outn)) - v(vcm)) * 1000
 echo "vos_mv = $&vos"
 echo "ocm_err_mv = $&ocm"
-rusage elapsed
+rusage all
 .endc
 .end

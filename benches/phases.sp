@@ -47,6 +47,6 @@ let chopgap = min(tchb - tcha, tcha2 - tchb2) * 1e9
 echo "chop_gap_ns = $&chopgap"
 let iclk = -ivdd * 1e6
 echo "clkgen_ua = $&iclk"
-rusage elapsed
+rusage all
 .endc
 .end

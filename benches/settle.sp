@@ -136,7 +136,7 @@ run
 let vod = v(x1p) - v(x1n)
 wrdata settle.dat vod v(p2) v(x1p) v(x1n) v(vcm)
 rusage time
-rusage elapsed
+rusage all
 .endc
 
 .end

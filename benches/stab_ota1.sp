@@ -343,7 +343,7 @@ echo "ugf_phi1_mhz = $&ugf_t_dm1"
 echo "pm_dm_deg = $&pm_dm_worst"
 echo "pm_cm_deg = $&pm_cm_worst"
 rusage time
-rusage elapsed
+rusage all
 .endc
 
 .end

@@ -200,7 +200,7 @@ echo "ugf_phi2_mhz = $&ugf_t_dm2"
 echo "ugf_phi1_mhz = $&ugf_t_dm1"
 echo "pm_dm_deg = $&pm_dm_worst"
 echo "pm_cm_deg = $&pm_cm_worst"
-rusage elapsed
+rusage all
 .endc
 
 .end

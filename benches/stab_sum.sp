@@ -234,7 +234,7 @@ end
 echo "ugf_mhz = $&ugf_worst"
 echo "pm_dm_deg = $&pm_dm_worst"
 echo "pm_cm_deg = $&pm_cm_worst"
-rusage elapsed
+rusage all
 .endc
 
 .end

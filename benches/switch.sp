@@ -132,7 +132,7 @@ let switch_taus_min = taus_min
 let switch_ron_max_kohm = ron_worst/1e3
 echo "switch_taus_min = $&switch_taus_min"
 echo "switch_ron_max_kohm = $&switch_ron_max_kohm"
-rusage elapsed
+rusage all
 .endc
 
 .end

@@ -56,20 +56,22 @@ vd3b d3b 0 {vdd}
 * integrations apart, and the reset follows in phi2 of the third. Both
 * reads of a code fall in the same phase and chopper state, so the chopped
 * ota1 offset cancels from the difference.
-.param tcode = {2 * tclk}
+.param tcode = {3 * tclk}
 .param tfirst = {tstart + 20n + 6 * tclk}
-.param tlow = {tfirst + tcode}
-.param thigh = {tfirst + 2 * tcode}
+.param treset = {tfirst + 2.5 * tclk}
+.param tlow = {tfirst - tclk / 2 + tcode}
+.param thigh = {tfirst - tclk / 2 + 2 * tcode}
 .csparam tclk = {tclk}
 .csparam tstart = {tstart}
 
-* codes 16, 0 and 31, two cycles each, read as in the trim sweep
+* codes 16, 0 and 31, one code each three cycles
 vt0 trim0 0 pwl(0 0 {thigh} 0 {thigh + 2n} {vdd})
 vt1 trim1 0 pwl(0 0 {thigh} 0 {thigh + 2n} {vdd})
 vt2 trim2 0 pwl(0 0 {thigh} 0 {thigh + 2n} {vdd})
 vt3 trim3 0 pwl(0 0 {thigh} 0 {thigh + 2n} {vdd})
 vt4 trim4 0 pwl(0 {vdd} {tlow} {vdd} {tlow + 2n} 0 {thigh} 0 {thigh + 2n} {vdd})
-vrst rst 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 2n} 0)
+vrst rst 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 2n} 0 {treset} 0
++ {treset + 2n} {vdd} {tfirst + tcode} {vdd}) r={tfirst}
 vcal cal 0 {vdd}
 
 xint vdd 0 ib1 inp inn vcm vcmi vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
@@ -78,17 +80,19 @@ xint vdd 0 ib1 inp inn vcm vcmi vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
 cl1p x1p 0 420f
 cl1n x1n 0 420f
 
+* Both reads of a code are two cycles apart, in one phase and chopper
+* state, so the chopped ota1 offset cancels as it does in the loop.
 .option method=trap
 
 .control
 set noaskquit
 save v(x1p) v(x1n)
-tran 10n 12.4u
+tran 10n 15.2u
 let x1 = v(x1p) - v(x1n)
 echo "code offset_v" > trim_reach.dat
 let index = 0
 foreach code 16 0 31
-  let edge = tstart + (6 + 2 * index) * tclk
+  let edge = tstart + (6 + 3 * index) * tclk
   let ta = edge + 0.45 * tclk
   let tb = edge + 2.45 * tclk
   meas tran x1a find x1 at=$&ta
@@ -97,6 +101,6 @@ foreach code 16 0 31
   echo "$code $&offset" >> trim_reach.dat
   let index = index + 1
 end
-rusage elapsed
+rusage all
 .endc
 .end

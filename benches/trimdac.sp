@@ -51,25 +51,23 @@ vd3b d3b 0 {vdd}
 * Trim code, reset and input short
 * --------------------------------------------------------------------------
 * The first six cycles are one reset, while the output common mode settles
-* from the power-up operating point. Each code then lasts two cycles, and x1
-* is read at the end of phi1 at the start of each code. Both reads of a
-* code fall in the same phase and chopper state, two integrations of
-* opposite states apart, so the chopped ota1 offset cancels from the
-* difference. Every code starts in the same chopper state, because a
-* chopper residual that depends on the order of the two states would
-* otherwise alternate from code to code. x1 is not reset between codes,
-* since it moves by less than 0.1 V over the sweep. TRIM changes 20 ns
-* after the rising clock edge that starts a code, as it does in use.
-.param tcode = {2 * tclk}
+* from the power-up operating point. Each code then lasts three cycles: x1
+* is read at the end of phi1 of the first and of the third, two
+* integrations apart, and the reset follows in phi2 of the third. Both
+* reads of a code fall in the same phase and chopper state, so the chopped
+* ota1 offset cancels from the difference.
+.param tcode = {3 * tclk}
 .param tfirst = {tstart + 20n + 6 * tclk}
+.param treset = {tfirst + 2.5 * tclk}
 .csparam tclk = {tclk}
 .csparam tstart = {tstart}
-vt0 trim0 0 pulse(0 {vdd} {tfirst + 1 * tcode} 2n 2n {1 * tcode - 2n} {2 * tcode})
-vt1 trim1 0 pulse(0 {vdd} {tfirst + 2 * tcode} 2n 2n {2 * tcode - 2n} {4 * tcode})
-vt2 trim2 0 pulse(0 {vdd} {tfirst + 4 * tcode} 2n 2n {4 * tcode - 2n} {8 * tcode})
-vt3 trim3 0 pulse(0 {vdd} {tfirst + 8 * tcode} 2n 2n {8 * tcode - 2n} {16 * tcode})
-vt4 trim4 0 pulse(0 {vdd} {tfirst + 16 * tcode} 2n 2n {16 * tcode - 2n} {32 * tcode})
-vrst rst 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 2n} 0)
+vt0 trim0 0 pulse(0 {vdd} {tfirst - tclk / 2 + 1 * tcode} 2n 2n {1 * tcode - 2n} {2 * tcode})
+vt1 trim1 0 pulse(0 {vdd} {tfirst - tclk / 2 + 2 * tcode} 2n 2n {2 * tcode - 2n} {4 * tcode})
+vt2 trim2 0 pulse(0 {vdd} {tfirst - tclk / 2 + 4 * tcode} 2n 2n {4 * tcode - 2n} {8 * tcode})
+vt3 trim3 0 pulse(0 {vdd} {tfirst - tclk / 2 + 8 * tcode} 2n 2n {8 * tcode - 2n} {16 * tcode})
+vt4 trim4 0 pulse(0 {vdd} {tfirst - tclk / 2 + 16 * tcode} 2n 2n {16 * tcode - 2n} {32 * tcode})
+vrst rst 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst + 2n} 0 {treset} 0
++ {treset + 2n} {vdd} {tfirst + tcode} {vdd}) r={tfirst}
 vcal cal 0 {vdd}
 
 xint vdd 0 ib1 inp inn vcm vcmi vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
@@ -89,12 +87,12 @@ cl1n x1n 0 420f
 .control
 set noaskquit
 save v(x1p) v(x1n)
-tran 10n 69.1u
+tran 10n 99.2u
 let x1 = v(x1p) - v(x1n)
 echo "code offset_v" > trimdac.dat
 let code = 0
 while code < 32
-  let edge = tstart + (6 + 2 * code) * tclk
+  let edge = tstart + (6 + 3 * code) * tclk
   let ta = edge + 0.45 * tclk
   let tb = edge + 2.45 * tclk
   meas tran x1a find x1 at=$&ta
@@ -103,6 +101,6 @@ while code < 32
   echo "$&code $&offset" >> trimdac.dat
   let code = code + 1
 end
-rusage elapsed
+rusage all
 .endc
 .end

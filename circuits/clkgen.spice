@@ -52,16 +52,39 @@ XCB1 chbi  VSS VSS VDD VDD chbn sky130_fd_sc_hd__inv_1
 XCB2 chbn  VSS VSS VDD VDD chbd sky130_fd_sc_hd__inv_1
 
 * output drivers
-XBP1  p1i  VSS VSS VDD VDD P1   sky130_fd_sc_hd__buf_8               $ about 2 pF of switch gates
-XBP1B p1n  VSS VSS VDD VDD P1B  sky130_fd_sc_hd__buf_8
-XBP2  p2i  VSS VSS VDD VDD P2   sky130_fd_sc_hd__buf_8
-XBP2B p2n  VSS VSS VDD VDD P2B  sky130_fd_sc_hd__buf_8
-XBD1  p1di VSS VSS VDD VDD P1D  sky130_fd_sc_hd__buf_4
-XBD1B p1dn VSS VSS VDD VDD P1DB sky130_fd_sc_hd__buf_4
-XBD2  p2di VSS VSS VDD VDD P2D  sky130_fd_sc_hd__buf_4
-XBD2B p2dn VSS VSS VDD VDD P2DB sky130_fd_sc_hd__buf_4
-XBLT  lati VSS VSS VDD VDD LAT  sky130_fd_sc_hd__buf_4
-XBCA  chad VSS VSS VDD VDD CHA  sky130_fd_sc_hd__buf_4
-XBCB  chbd VSS VSS VDD VDD CHB  sky130_fd_sc_hd__buf_4
+XBP1  VDD VSS p1i  P1   clkdrv8   $ about 2 pF of switch gates
+XBP1B VDD VSS p1n  P1B  clkdrv8
+XBP2  VDD VSS p2i  P2   clkdrv8
+XBP2B VDD VSS p2n  P2B  clkdrv8
+XBD1  VDD VSS p1di P1D  clkdrv4
+XBD1B VDD VSS p1dn P1DB clkdrv4
+XBD2  VDD VSS p2di P2D  clkdrv4
+XBD2B VDD VSS p2dn P2DB clkdrv4
+XBLT  VDD VSS lati LAT  clkdrv4
+XBCA  VDD VSS chad CHA  clkdrv4
+XBCB  VDD VSS chbd CHB  clkdrv4
 
 .ends clkgen
+
+* --------------------------------------------------------------------------
+* Clock drivers
+* --------------------------------------------------------------------------
+* Two plain inverters stand in for buf_8 and buf_4, which cost 22 and 10
+* devices in every whole-modulator time point. The nfets have the summed
+* width of the cell's fingers. The plain pfets are stronger than the
+* cells' hvt ones, so the output pfets are narrower and keep the cells'
+* rise times, on which the non-overlap at ff_cold depends.
+
+.subckt clkdrv8 VDD VSS IN OUT
+XN1 mid IN  VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 nf=1 ad=0.57 as=0.57 pd=4.48  ps=4.48    $ three 0.65 um fingers of buf_8
+XP1 mid IN  VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58    $ three 1 um fingers
+XN2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=5.2  l=0.15 nf=1 ad=1.51 as=1.51 pd=10.98 ps=10.98   $ eight 0.65 um fingers, falls in 1.4 ns into 2 pF at tt
+XP2 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=5.5  l=0.15 nf=1 ad=1.6  as=1.6  pd=11.58 ps=11.58   $ rises in about 4 ns, as the cell's 8 um of hvt
+.ends clkdrv8
+
+.subckt clkdrv4 VDD VSS IN OUT
+XN1 mid IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88  ps=1.88    $ input stage of buf_4, light on the RC nodes
+XP1 mid IN  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XN2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=2.6  l=0.15 nf=1 ad=0.75 as=0.75 pd=5.78  ps=5.78    $ four 0.65 um fingers
+XP2 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58    $ rise time of the cell's 4 um of hvt
+.ends clkdrv4

@@ -265,11 +265,15 @@ revised and drawn and the benches were moved onto the blocks from
        extracted core, untrimmed offset 325 uV
      - The layout's parasitic capacitances differ between the two sides
        of the choppers, so the residual after two integrations depends on
-       which chopper state comes first, and codes of three cycles started
+       which chopper state comes first, and codes of three cycles start
        in alternate states.
-     - Codes of two cycles with no reset between them, so every code
-       starts in the same chopper state.
-     - trimdac, tt, extracted
+     - Codes of two cycles with no reset, each starting in one chopper
+       state, gave even steps at tt (271 to 309 uV) but steps of -897 to
+       +1108 uV at ss_cold, where two runs of the same deck differed by
+       1 mV at the first code. The sweep keeps codes of three cycles with
+       a reset in each, which hold every trim row at ss_cold (steps 171
+       to 359 uV). Open.
+     - trimdac, tt and ss_cold, extracted
    * - stab_ota2 margins of 0 degrees at ss_cold, ss_hot and ff_cold
      - The operating-point servos on the summing nodes were wired for
        positive feedback, since SN drives the amplifier's positive input.
@@ -287,6 +291,110 @@ revised and drawn and the benches were moved onto the blocks from
      - stab_sum, tt
    * - The trim sweep took 320 s of CPU at tt
      - Gear integration on 102 cycles.
-     - Trapezoidal method, 114 s, with every trim figure within 3 uV of
-       gear. Codes of two cycles then shortened the sweep to 70 cycles.
+     - Trapezoidal method, 114 s on the schematic, with every trim figure
+       within 3 uV of gear. About 190 s on the extracted core under load.
      - trimdac, tt
+   * - stab_ota1 found no operating point at ss_hot and ff_cold (singular
+       matrix at the common-mode node inside ota2)
+     - With the phases held, the switched-capacitor common-mode loops of
+       ota2 and sumamp, which load x1, leave their control nets floating
+       at DC.
+     - Operating-point servos through 1 GH on those two control nets, set
+       from their own VBP and output common-mode error.
+     - stab_ota1, ss_hot and ff_cold
+   * - stab_ota1 took 66 to 146 s of CPU
+     - Six loop copies with their loads, each operating point reached
+       only through about 700 gmin-stepping iterations.
+     - One loop copy whose phases are stepped by alter, and nodesets on
+       the integrator nodes. 10 to 24 s at tt, ss_cold and ss_hot. At
+       ff_cold ota1's own operating point still needs gmin or source
+       stepping, and the run takes 75 s.
+     - stab_ota1, every corner, extracted
+   * - One copy shared by the differential and common-mode probes read a
+       differential loop gain of 36.8 dB instead of 66.4 dB
+     - The extracted core is not symmetric, so each probe's response
+       leaks into the other's formula.
+     - Separate AC passes for the two probes in stab_ota1. stab_sum
+       keeps the shared copy, because summer and sumamp stay schematic.
+     - stab_ota1, tt, extracted
+   * - settle read x1 25 mV off with 1 to 5 ns largest steps
+     - The solver stepped across the chopper edge before the DAC step.
+     - The 0.5 ns largest step is kept, and the run ends 1 us after the
+       step, where x1 has moved by less than 1 uV for 0.5 us.
+     - settle, tt
+   * - gm1 8% lower on the extracted core than on the schematic, 165.5 uS
+       at ss_hot against 160 uS
+     - Not proven. The drawn pair and tail fingers (3 and 5.5 um) fall in
+       other model bins than the schematic's 12 and 88 um devices, and the
+       core draws about 6 uA less.
+     - None yet. The row holds at every corner with 3.4% margin.
+     - stab_ota1, ss_hot, extracted
+
+8 Cost of the whole-modulator run
+=================================
+
+Each attempt below is one dcmean run at tt and 0.35 FS unless the row says
+otherwise, judged against the deck as it stood (837 s of CPU, 71359 time
+points, 0.156 %FS, start-up 15 cycles, 3 decision slips on this machine).
+A swap is a decided comparator latch changing state several nanoseconds
+after the strobe, before phi2 uses the bits. The target of 300 s was not
+reached by a deck that could be kept, so ci_time stays pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 12 32
+
+   * - Change
+     - CPU (s)
+     - Points
+     - Error (%FS)
+     - Verdict
+   * - Own clock drivers (two inverters) for buf_8 and buf_4, reset held
+       through the ramp
+     - 700
+     - 74442
+     - 0.234
+     - kept. At the cells' widths the plain pfets rose faster and the
+       non-overlap fell to 19.87 ns at ff_cold, so the output pfets are
+       narrower (20.30 ns).
+   * - The above with the trapezoidal method
+     - 416
+     - 55946
+     - 0.234
+     - not kept. With a narrow strobe window at ss_cold it held ota2's
+       output common mode 153 mV off after the reset, and start-up read
+       36 cycles.
+   * - Strobe window narrowed to 4 ns at each corner's strobe
+     - 505
+     - 54573
+     - 0.156
+     - swaps once the trapezoidal method or trtol = 20 was added
+   * - Narrow window with trtol = 20 (gear)
+     - 305
+     - 35330
+     - 0.234
+     - swaps at tt with a 1 ns window, and at ss_cold (0.625 %FS). Once
+       start-up read 100 cycles at tt, and once x1 swung to +/-1.2 V at
+       ss_cold.
+   * - Narrow window with trtol = 20 and breakpoints at the comparators'
+       input-switch edge
+     - 328
+     - 36982
+     - 0.234
+     - swaps remained at ss_cold, not kept
+   * - Own clock drivers and the latch divider, today's window and
+       solver settings (the deck as it stands)
+     - 645
+     - 74372
+     - 0.156
+     - kept. 620 s at 0 FS. The steps must stay small from the strobe
+       to the start of phi2, or the latches swap.
+
+Two hazards found in these runs are open. The deck as it was also swaps at
+ss_cold, 32 to 47 ns after the falling clock edge and past its window, with
+one non-thermometer code inside the 128-cycle window. And at tt the
+bitstream changes about 18.5 ns after the rising clock edge in 63
+transitions and holds a non-thermometer code through phi1, after the DAC
+has used the bits, although the set-reset latches are meant to hold D for
+a whole cycle. The decision-slip count does not see either of them, and
+neither has been traced to its cause yet.

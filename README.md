@@ -92,10 +92,15 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|
 | `circuits/` | one block a file: clkgen, bias, ota1, trimdac, ota2, sumamp, comparator, ladder, and the parents int1, int2, summer, quantizer, modulator |
 | `benches/` | ngspice decks and their post scripts |
-| `tools/` | gm/ID tables and the measurements that the post scripts use |
+| `layout/` | gdstk script that draws the ota1 core from its netlist (`make gds`) |
+| `tools/` | gm/ID tables, the measurements that the post scripts use, and the CPU table of a sign-off run |
 | `tests/` | pytest of the measurement code, its input cases and the planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and failure log |
+| `signoff/` | sign-off configurations (modulator, drawn ota1 core, crossings), the locked limits and the pending list |
+| `doc/` | design review table, failure log, verification record and the layout plot |
 
 Capacitors named `CW...` in the parent blocks are estimated wire loads, not
-designed parts, and go when the block is extracted from its layout.
+designed parts. The wiring inside the drawn ota1 core comes from its
+extraction instead.
+
+`make crossings` runs the shortest bench of each block at the crossings of
+the supply, temperature and passive ranges, outside CI.
