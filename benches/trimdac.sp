@@ -50,14 +50,14 @@ vd3b d3b 0 {vdd}
 * --------------------------------------------------------------------------
 * Trim code, reset and input short
 * --------------------------------------------------------------------------
-* The first six cycles are one reset, while the output common mode settles
+* The first 14 cycles are one reset, while the output common mode settles
 * from the power-up operating point. Each code then lasts three cycles: x1
 * is read at the end of phi1 of the first and of the third, two
 * integrations apart, and the reset follows in phi2 of the third. Both
 * reads of a code fall in the same phase and chopper state, so the chopped
 * ota1 offset cancels from the difference.
 .param tcode = {3 * tclk}
-.param tfirst = {tstart + 20n + 6 * tclk}
+.param tfirst = {tstart + 20n + 14 * tclk}
 .param treset = {tfirst + 2.5 * tclk}
 .csparam tclk = {tclk}
 .csparam tstart = {tstart}
@@ -87,12 +87,12 @@ cl1n x1n 0 420f
 .control
 set noaskquit
 save v(x1p) v(x1n)
-tran 10n 99.2u
+tran 10n 107.2u
 let x1 = v(x1p) - v(x1n)
 echo "code offset_v" > trimdac.dat
 let code = 0
 while code < 32
-  let edge = tstart + (6 + 3 * code) * tclk
+  let edge = tstart + (14 + 3 * code) * tclk
   let ta = edge + 0.45 * tclk
   let tb = edge + 2.45 * tclk
   meas tran x1a find x1 at=$&ta

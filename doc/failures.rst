@@ -274,6 +274,32 @@ revised and drawn and the benches were moved onto the blocks from
        a reset in each, which hold every trim row at ss_cold (steps 171
        to 359 uV). Open.
      - trimdac, tt and ss_cold, extracted
+   * - Trim sweep at tt on the extracted core with a step of -2001 uV at
+       code 2
+     - The x1 reading after the reset still moved for the first four
+       codes in one chopper state (-2.46, -4.79, then -3.33 mV from code
+       4 on), because six cycles of reset did not let the output common
+       mode settle from power-up.
+     - 14 cycles of reset before code 0. Steps 270.5 to 286.7 uV at tt.
+     - trimdac, tt, extracted (CI run of commit 262fa93, then a single
+       run)
+   * - startup read 160 to 161 cycles at every corner, against 32, on the
+       extracted core
+     - x1's common mode rises to 60 to 67 mV above VCM within 30 us and
+       stays there, against 4 to 45 mV on the schematic in the same cut
+       of the run. The switched-capacitor loop only copies the load-gate
+       level of the replica, so any difference between the replica and
+       the drawn loads and sinks reaches the output. The layout draws the
+       loads in 5 um fingers and the sinks in 3 um fingers, which fall in
+       other model bins than the schematic's 20 and 12 um devices, while
+       the replica and the bias devices keep their own widths.
+     - Tried once: fingers twice as wide in the layout, which the array
+       generator cannot draw, since it ties each unit to two fingers
+       sharing one diffusion. Open, and listed in signoff/pending. The
+       fix is to size the schematic's mirrors in the same unit fingers
+       as the drawn core.
+     - dcmean, every corner, extracted, and a 30 us cut at tt on both
+       netlists
    * - stab_ota2 margins of 0 degrees at ss_cold, ss_hot and ff_cold
      - The operating-point servos on the summing nodes were wired for
        positive feedback, since SN drives the amplifier's positive input.

@@ -34,7 +34,47 @@ CPU_TABLE
 3 Whole-modulator run
 =====================
 
-DCMEAN_COST
+The dcmean bench runs the whole modulator from the supply ramp. RST_INT
+follows the supply up, falls 5 ns after the first rising clock edge and is
+high again for cycle 32 alone, so the 128-cycle window (cycles 33 to 160)
+starts from a reset. Each run prints its accepted time points
+(tran_points) and its MOSFET count (mosfets), so its cost is tracked by
+count as well as by time.
+
+The table below compares the deck before and after the changes of this
+revision, at tt and 0.35 FS, each run alone on this machine. The clock
+drivers are two inverters of the project's own in place of four buf_8 and
+seven buf_4 cells, which takes 114 MOSFETs out of every time point. Every
+other lever tried is listed in the design failure log, section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 12
+
+   * - Deck
+     - MOSFETs
+     - Time points
+     - CPU (s)
+     - Error (%FS)
+     - Start-up (cycles)
+   * - Kit buffers, floating start
+     - 854
+     - 71359
+     - 837
+     - 0.156
+     - 15
+   * - Own drivers, latch divider, held reset
+     - 751
+     - 74372
+     - 645
+     - 0.156
+     - 15
+
+The run is 1.3 times cheaper, against the 2.5 times that the budget of 300
+s a run needs. The faster settings (trapezoidal method, trtol = 20, a
+strobe window narrowed to each corner's strobe) reached 201 to 305 s but
+let decided comparator latches swap before phi2, and once corrupted the
+loop at tt and at ss_cold, so they were not kept.
 
 4 Crossings of the ranges
 =========================
