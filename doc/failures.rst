@@ -355,6 +355,12 @@ revised and drawn and the benches were moved onto the blocks from
        core draws about 6 uA less.
      - None yet. The row holds at every corner with 3.4% margin.
      - stab_ota1, ss_hot, extracted
+   * - Trim steps of -870 to +1049 uV at ss, -40 C, 1.6 V with nominal
+       passives, and -377 to +891 uV with low passives
+     - Not found. The same jumps of up to 1 mV between codes appear in
+       single runs at ss_cold and differ between two runs of one deck.
+     - None yet. Listed in signoff/pending under crossing_runs.
+     - trimdac at the crossings, commit 1cf2e8e, extracted
 
 8 Cost of the whole-modulator run
 =================================

@@ -29,7 +29,37 @@ so its elapsed time is its CPU time when each job has a core of its own.
 The table below is made by `python3 tools/cpu_table.py
 build/signoff/lodrift/spec` after the CI run named under it.
 
-CPU_TABLE
+CI run of commit 262fa93 (all four corners, 96 runs of the modulator's
+configuration). Other simulations shared the machine during part of it, so
+some elapsed times read high. The whole of that CI run took 28,486 s of
+user CPU time (475 CPU-minutes) and 92 minutes on eight cores, against the
+budget of 150 CPU-minutes, so ci_time stays pending. The dcmean runs use
+394 of those minutes: 645 s at tt alone, 830 to 1040 s a run under full
+load, and up to 2071 s at ff_cold, where about 120 time points fall in the
+20 ns after each rising clock edge.
+
+.. code-block:: text
+
+   =============  ====  =========  ===============
+   Bench          Runs  Total (s)  Largest run (s)
+   =============  ====  =========  ===============
+   cmp_threshold  4     597        198
+   dcmean         20    23655      2071
+   noise_ota1     4     9          2
+   offset_ota2    20    8          1
+   phases         4     56         15
+   settle         4     204        66
+   stab_ota1      4     162        95
+   stab_ota2      4     72         26
+   stab_sum       4     207        58
+   switch         4     1          0
+   trim_reach     20    694        42
+   trimdac        4     1398       914
+   all            96    27064
+   =============  ====  =========  ===============
+
+The trimdac run of 914 s is the tt run whose first codes read wrong before
+the reset was lengthened. A trimdac run alone takes 122 to 190 s.
 
 3 Whole-modulator run
 =====================
@@ -113,7 +143,37 @@ corners are defined in `signoff/crossings.toml`.
      - -40
      - low
 
-CROSSINGS
+The figures below come from `signoff sim signoff/crossings.toml` on commit
+1cf2e8e (the command of `make crossings`, run with one job). All figures
+are on the extracted ota1 core where a bench holds it.
+
+.. code-block:: text
+
+   Bench      Figure           ss_cold_nom  ff_hot_lowV  ff_cold_highRC  ss_cold_lowRC
+   settle     settle_ns        201.5        213.8        205.7           177.3
+   stab_ota1  pm_dm_deg        91.8         85.3         86.2            91.1
+   stab_ota1  pm_cm_deg        89.6         86.1         86.3            89.5
+   stab_ota1  dc_gain_db       66.7         63.5         68.2            66.7
+   stab_ota1  swing_gain_db    65.0         57.3         67.7            65.0
+   stab_ota1  gm1_us           190.2        161.2        198.7           190.2
+   stab_ota2  pm_dm_deg        73.0         70.6         74.5            70.5
+   stab_ota2  pm_cm_deg        94.5         91.6         90.5            97.4
+   stab_ota2  dc_gain_db       73.7         71.3         78.3            70.5
+   stab_sum   pm_dm_deg        92.8         84.9         -               -
+   stab_sum   pm_cm_deg        55.6         59.2         -               -
+   stab_sum   dc_gain_db       65.2         55.7         -               -
+   trimdac    trim_step_min    -870.0       271.1        263.8           -377.2
+   trimdac    trim_step_max    1048.7       283.8        323.7           891.4
+   trimdac    trim_span_mv     4.078        4.301        4.509           3.908
+   trimdac    untrimmed_uv     -1021.6      276.6        -1104.7         -1125.7
+
+The trim sweep misses trim_monotonic and trim_step at both slow, cold
+crossings. The same irregular code-to-code jumps of up to 1 mV were seen
+in single runs at ss_cold, where two runs of one deck differed by 1 mV at
+the first code. Its cause is not found yet, so these crossings stay listed
+in signoff/pending. gm1 at 85 C and 1.6 V on the fast process, 161.2 uS,
+is 0.7% over its 160 uS row. Benches with a dash had not finished when this
+record was written.
 
 5 Mismatch
 ==========
@@ -124,7 +184,14 @@ offset. trim_reach runs int1 with its input shorted at trim codes 16, 0 and
 31 and prints the untrimmed input-referred offset and the margin by which
 codes 0 and 31 still bracket it, in LSB.
 
-MISMATCH
+In the CI run of commit 262fa93, at ss_cold over 20 seeds, the sigma of
+ota2's input offset was 0.71 mV (row at most 1 mV). The trim reach was 12.8
+LSB at the worst seed (row at least 2 LSB). That run read code 16 first,
+right after a reset of six cycles, which section 7 of the design failure
+log shows too short for the first codes. Its untrimmed offsets (worst
+1737 uV, sigma 648 uV) are therefore not used. A run of 20 seeds at tt on
+the schematic with a working chopper read a sigma of 273 uV and a worst of
+634 uV.
 
 6 Trim sweep against a pair offset
 ==================================

@@ -27,40 +27,50 @@ hand-written SPICE on the kit's devices, sized from gm/ID tables that
 ## 1 Results
 
 The table below gives the worst figure over the four corners (tt, ss_cold,
-ss_hot, ff_cold) of each row that is built. Every figure comes from one run
-of `make check` on commit b9f080d (signoff 1.6c, verdict SIGNOFF OPEN) and
-is from the schematic with junction areas and estimated wire loads. No
-layout has been drawn and no mismatch has been run yet. The limits are the
-specification's, apart from the project's own rows from dc_mean_offlevel
-down.
+ss_hot, ff_cold) of each row that is built. Unless the last column says
+otherwise, every figure comes from the CI run of commit 262fa93 (signoff
+1.6c). The drawn ota1 core is simulated as extracted from its layout with
+capacitance only, in every bench that holds it (settle, stab_ota1,
+noise_ota1, trimdac, trim_reach, dcmean); every other block is schematic
+with junction areas and estimated wire loads. The trim rows come from
+single runs of `signoff sim` on commit 1cf2e8e, after the trim benches
+were given a longer reset. The limits are the specification's, apart from
+the project's own rows from dc_mean_offlevel down.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| settling (full DAC step to 0.05%) | at most 400 ns | 252.6 ns | ss_hot |
-| trim_monotonic (smallest step) | at least 0 uV | 230.2 uV | ff_cold |
-| trim_span (each side of zero) | at least 3.5 mV | 3.596 mV | ff_cold |
-| trim_step (largest step) | at most 400 uV | 286.9 uV | ss_cold |
-| offset_untrimmed (printed) | none | 0.16 uV | tt |
-| dc_mean (-0.5, 0, +0.5 FS) | at most 2 %FS | 0.39 %FS | ss_cold, 0 FS |
-| dc_transfer_tt (+/-0.25, +/-0.75 FS) | at most 2 %FS | 0.39 %FS | tt, +0.25 FS |
-| power (VDD pin) | at most 1.1 mW | 0.518 mW | tt |
-| startup (common modes within 50 mV) | at most 32 cycles | 17 cycles | ff_cold |
-| pm_ota1, pm_ota1_cm | at least 60, 45 deg | 83.0, 84.3 deg | ff_cold, ss_cold |
-| pm_ota2, pm_ota2_cm | at least 60, 45 deg | 70.5, 92.2 deg | ss_hot |
-| pm_sum, pm_sum_cm | at least 60, 45 deg | 81.9, 56.5 deg | tt, ss_cold |
-| dc_mean_offlevel (0.35 FS) | at most 2 %FS | 0.23 %FS | ss_cold |
-| clock_nonoverlap | at least 20 ns | 20.3 ns | ff_cold |
-| clock_delayed_lag | at least 3 ns | 5.7 ns | ff_cold |
-| clock_chop_gap | at least 0 ns | 0.58 ns | ff_cold |
-| cmp_errors (thresholds +/-5 mV, overload) | 0 | 0 | all corners |
-| cmp_delay (strobe to bitstream) | at most 15 ns | 0.92 ns | ss_cold |
-| gm_ota1 | at least 160 uS | 177 uS | ss_hot |
-| gain_ota1, gain_ota2, gain_sum | at least 60, 50, 50 dB | 65.6, 73.7, 62.6 dB | ss_hot, ff_cold, ss_hot |
-| offset_ota2 (one sigma, estimate) | at most 1 mV | 0.89 mV | ff_cold |
-| switch_settling (time constants in 468 ns) | at least 10 | 42 | ss_cold |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| settling (full DAC step to 0.05%) | at most 400 ns | 239.5 ns | ss_hot | extracted |
+| trim_monotonic (smallest step) | at least 0 uV | 220.0 uV | ss_cold | extracted, 1cf2e8e |
+| trim_span (each side of zero) | at least 3.5 mV | 3.867 mV | ff_cold | extracted, 1cf2e8e |
+| trim_step (largest step) | at most 400 uV | 372.0 uV | ss_cold | extracted, 1cf2e8e |
+| offset_untrimmed (printed) | none | -1420 uV | ff_cold | extracted, 1cf2e8e |
+| dc_mean (-0.5, 0, +0.5 FS) | at most 2 %FS | 0.39 %FS | ff_cold, -0.5 FS | extracted |
+| dc_transfer_tt (+/-0.25, +/-0.75 FS) | at most 2 %FS | 0.39 %FS | tt, -0.25 FS | extracted |
+| power (VDD pin, tt) | at most 1.1 mW | 0.505 mW | tt | extracted |
+| startup (common modes within 50 mV) | at most 32 cycles | 161 cycles, unmet | every corner | extracted |
+| pm_ota1, pm_ota1_cm | at least 60, 45 deg | 84.9, 86.3 deg | ff_cold | extracted |
+| pm_ota2, pm_ota2_cm | at least 60, 45 deg | 70.5, 91.8 deg | ss_hot | schematic |
+| pm_sum, pm_sum_cm | at least 60, 45 deg | 84.6, 53.5 deg | ff_cold, ss_cold | schematic |
+| dc_mean_offlevel (0.35 FS) | at most 2 %FS | 0.23 %FS | ss_hot | extracted |
+| clock_nonoverlap | at least 20 ns | 20.3 ns | ff_cold | schematic |
+| clock_delayed_lag | at least 3 ns | 5.7 ns | ff_cold | schematic |
+| clock_chop_gap | at least 0 ns | 0.55 ns | ff_cold | schematic |
+| cmp_errors (thresholds +/-5 mV, overload) | 0 | 0 | all corners | schematic |
+| cmp_delay (strobe to bitstream) | at most 15 ns | 0.91 ns | ss_cold | schematic |
+| gm_ota1 | at least 160 uS | 165.5 uS | ss_hot | extracted |
+| gain_ota1, gain_ota2, gain_sum | at least 60, 50, 50 dB | 66.7, 73.7, 62.6 dB | ss_cold, ff_cold, ss_hot | extracted, schematic, schematic |
+| noise_ota1 (sum of three estimates from .noise) | at most 120 uV^2 | 85.6 uV^2 | ss_hot | extracted |
+| offset_ota2 (one sigma, 20 seeds) | at most 1 mV | 0.71 mV | ss_cold | schematic |
+| trim_reach (20 seeds) | at least 2 LSB | 12.8 LSB | ss_cold | extracted |
+| switch_settling (time constants in 468 ns) | at least 10 | 42 | ss_cold | schematic |
+
+The drawn core passes DRC with zero errors and matches its schematic in
+LVS (66 devices, 16 ports). Its area is 15,663 um^2 and its extracted wiring
+capacitance about 1 pF. The layout is shown in `doc/ota1_layout.png`.
 
 Supply power is that of the IP's VDD pin. The bridge has its own
-excitation source and draws a further 0.65 mW at 1.8 V.
+excitation source and draws a further 0.65 mW at 1.8 V. Noise figures are
+estimates from .noise, because ngspice has no periodic noise analysis.
 
 Rows of the specification that are not met or not built yet are listed in
 `signoff/pending`, which CI prints.
