@@ -185,13 +185,12 @@ offset. trim_reach runs int1 with its input shorted at trim codes 16, 0 and
 codes 0 and 31 still bracket it, in LSB.
 
 In the CI run of commit 262fa93, at ss_cold over 20 seeds, the sigma of
-ota2's input offset was 0.71 mV (row at most 1 mV). The trim reach was 12.8
-LSB at the worst seed (row at least 2 LSB). That run read code 16 first,
-right after a reset of six cycles, which section 7 of the design failure
-log shows too short for the first codes. Its untrimmed offsets (worst
-1737 uV, sigma 648 uV) are therefore not used. A run of 20 seeds at tt on
-the schematic with a working chopper read a sigma of 273 uV and a worst of
-634 uV.
+ota2's input offset was 0.71 mV (row at most 1 mV). The trim reach is
+taken from the CI run of commit 1cf2e8e, whose trim_reach runs had finished
+when this record was written (the run as a whole had not). At ss_cold over
+20 seeds the worst margin was 12.8 LSB (row at least 2 LSB), and the
+untrimmed input-referred offset had a worst of -1013 uV and a sigma of
+354 uV.
 
 6 Trim sweep against a pair offset
 ==================================
