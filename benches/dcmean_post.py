@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import bitstream  # noqa: E402
+import netlist  # noqa: E402
 
 RAMP = 2e-6
 STARTUP = 32
@@ -19,28 +20,14 @@ CM_TOLERANCE = 0.05
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet\w*")
 
 
-def logical_lines(path):
-    """Lines of a SPICE file with continuations joined and comments dropped."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        text = re.sub(r"\s\$.*", "", raw).strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text)
-    return lines
-
-
 def mosfet_count(deck):
     """MOSFETs of the flattened netlist, counted through every subcircuit from the top."""
     deck = Path(deck)
     lines = []
-    for line in logical_lines(deck):
+    for line in netlist.logical_lines(deck.read_text()):
         words = line.split()
         if words[0].lower() == ".include" and not words[1].startswith("/"):
-            lines += logical_lines(deck.parent / words[1].strip("'\""))
+            lines += netlist.logical_lines((deck.parent / words[1].strip("'\"")).read_text())
         else:
             lines.append(line)
 

@@ -22,7 +22,7 @@ Mismatch runs use the kit's mismatch models with fixed seeds.
 
 CI must land within 120 minutes on a machine with two cores, so the whole
 of CI is held to 150 CPU-minutes on this machine. Each deck ends with
-`rusage elapsed`, and `tools/cpu_table.py` sums those times per bench from
+`rusage all`, and `tools/cpu_table.py` sums the elapsed times per bench from
 the run logs of the sign-off. A run is one ngspice process on one thread,
 so its elapsed time is its CPU time when each job has a core of its own.
 
@@ -72,7 +72,9 @@ starts from a reset. Each run prints its accepted time points
 count as well as by time.
 
 The table below compares the deck before and after the changes of this
-revision, at tt and 0.35 FS, each run alone on this machine. The clock
+revision, at tt and 0.35 FS, each run alone on this machine with ota1 on
+its schematic (the extracted core adds its drawn fingers, 858 MOSFETs in
+the CI runs). The clock
 drivers are two inverters of the project's own in place of four buf_8 and
 seven buf_4 cells, which takes 114 MOSFETs out of every time point. Every
 other lever tried is listed in the design failure log, section 8.

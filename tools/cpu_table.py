@@ -3,7 +3,7 @@
 # ==========================================================================
 """Sums the time that ngspice reports at the end of each run.
 
-Every deck ends with `rusage elapsed`. A run is one ngspice process on one
+Every deck ends with `rusage all`. A run is one ngspice process on one
 thread, so on a machine with a free core for each job its elapsed time is
 its CPU time.
 """
