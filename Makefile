@@ -3,12 +3,13 @@
 # ==========================================================================
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
 VIN     ?= 0.35
 CORNER  ?= tt
 
-.PHONY: all tables gds run crossings test check clean
+.PHONY: all tables gds plots run crossings test check clean
 
 all: tables gds
 
@@ -24,6 +25,10 @@ gds: build/gds/ota1.gds
 
 build/gds/ota1.gds: layout/ota1.py circuits/ota1.spice
 	$(PYTHON) layout/ota1.py $@
+
+# layout picture for the datasheet, outside CI
+plots: gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/ota1.gds doc/ota1_layout.png
 
 # whole modulator on a bridge input, prints the 128-cycle mean
 run:

@@ -31,7 +31,7 @@ XLAD  VREFP VREFN 0 R3P R1P VTP VCM R1N R3N VCMI ladder
 * --------------------------------------------------------------------------
 VCLK  CLKS  0  pulse(0 {vdd} {t0} 2n 2n {per/2 - 2n} {per})
 RCLK  CLKS  CLK  50
-XCLK  VDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB LAT CHA CHB clkgen
+XCLK  VDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB LAT STB CHA CHB clkgen
 
 CP1   P1    0  2p
 CP1B  P1B   0  2p
@@ -44,11 +44,12 @@ CP2DB P2DB  0  1p
 CCHA  CHA   0  0.5p
 CCHB  CHB   0  0.5p
 
-* The latch regenerates in well under a nanosecond. With steps of 0.2 ns
-* it can resolve the wrong way, and with steps of 1 ns both latches can
-* lose their state. The run is capped at 0.2 ns, and these breakpoints,
-* every 0.25 ns from 490 to 516 ns after each rising clock edge, bring the
-* step down to about 0.1 ns while LAT rises and the outputs settle.
+* The latch regenerates in well under a nanosecond, and with steps of
+* 0.2 ns it can resolve the wrong way. These breakpoints, every 0.25 ns
+* from 490 to 516 ns after each rising clock edge, bring the step down to
+* about 0.1 ns while LAT rises and the outputs settle. Elsewhere the run
+* is capped at 1 ns. The set-reset latches are open only in the short
+* strobe STB, so the later steps cannot disturb the held outputs.
 VBRK  BRK   0  pwl(0 0
 + 490n 0 490.25n 1m 490.5n 0 490.75n 1m 491n 0 491.25n 1m 491.5n 0 491.75n 1m 492n 0 492.25n 1m 492.5n 0
 + 492.75n 1m 493n 0 493.25n 1m 493.5n 0 493.75n 1m 494n 0 494.25n 1m 494.5n 0 494.75n 1m 495n 0 495.25n 1m
@@ -93,7 +94,7 @@ CWN   WN    0   180f
 * --------------------------------------------------------------------------
 * Quantizer, outputs loaded by a few gates
 * --------------------------------------------------------------------------
-XQ VDDQ 0 IBC0 IBC1 IBC2 IBC3 WP WN R3P R1P R1N R3N P1 P1B P2 P2B LAT
+XQ VDDQ 0 IBC0 IBC1 IBC2 IBC3 WP WN R3P R1P R1N R3N P1 P1B P2 P2B LAT STB
 + D0 D1 D2 D3 D0B D1B D2B D3B quantizer
 
 CL0   D0  0  5f
@@ -104,7 +105,7 @@ CL3   D3  0  5f
 .control
 set num_threads=1
 set noaskquit
-tran 5n 10.75u 0 0.2n
+tran 5n 10.75u 0 1n
 
 let period = 976.5625e-9
 let start = 100e-9

@@ -60,17 +60,12 @@ vrst rst 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease + 2n} 0
 * The strobe comes from clkgen, so it is no breakpoint of its own, and with
 * nanosecond steps the solver stepped across it and settled the latches on
 * the wrong side. This source drives nothing. Its corners hold the step near
-* 0.5 ns from 3 to 22 ns after each falling clock edge, which covers the
-* strobe at every corner.
-.param tw = {tramp + tclk / 2 + 3n}
+* 0.5 ns from 5 to 15 ns after each falling clock edge, around LAT rising
+* 5.7 ns (ff_cold) to 13.3 ns (ss_cold) after it, while the latch decides.
+.param tw = {tramp + tclk / 2 + 5n}
 vbrk brk 0 pwl(0 0 {tw} 0
-+ {tw + 0.5n} 0 {tw + 1n} 0 {tw + 1.5n} 0 {tw + 2n} 0 {tw + 2.5n} 0 {tw + 3n} 0
-+ {tw + 3.5n} 0 {tw + 4n} 0 {tw + 4.5n} 0 {tw + 5n} 0 {tw + 5.5n} 0 {tw + 6n} 0
-+ {tw + 6.5n} 0 {tw + 7n} 0 {tw + 7.5n} 0 {tw + 8n} 0 {tw + 8.5n} 0 {tw + 9n} 0
-+ {tw + 9.5n} 0 {tw + 10n} 0 {tw + 10.5n} 0 {tw + 11n} 0 {tw + 11.5n} 0 {tw + 12n} 0
-+ {tw + 12.5n} 0 {tw + 13n} 0 {tw + 13.5n} 0 {tw + 14n} 0 {tw + 14.5n} 0 {tw + 15n} 0
-+ {tw + 15.5n} 0 {tw + 16n} 0 {tw + 16.5n} 0 {tw + 17n} 0 {tw + 17.5n} 0 {tw + 18n} 0
-+ {tw + 18.5n} 0 {tw + 19n} 0
++ {tw + 0.5n} 0 {tw + 1n} 0 {tw + 1.5n} 0 {tw + 2n} 0 {tw + 2.5n} 0 {tw + 3n} 0 {tw + 3.5n} 0 {tw + 4n} 0 {tw + 4.5n} 0 {tw + 5n} 0
++ {tw + 5.5n} 0 {tw + 6n} 0 {tw + 6.5n} 0 {tw + 7n} 0 {tw + 7.5n} 0 {tw + 8n} 0 {tw + 8.5n} 0 {tw + 9n} 0 {tw + 9.5n} 0 {tw + 10n} 0
 + {tw + tclk} 0) r={tw}
 rbrk brk 0 1k
 
@@ -82,23 +77,22 @@ cd1 d1 0 5f
 cd2 d2 0 5f
 cd3 d3 0 5f
 
-* KLU solves this netlist 1.4 times faster than Sparse. The 10 ns step lets
-* the local error control set the pace between edges. trtol = 20 and a
-* strobe window cut to 4 ns ran in 283 to 308 s, but steps of 2 to 5 ns
-* after that window let decided set-reset latches swap states before phi2,
-* and one run at tt then read 100 start-up cycles. The trapezoidal method
-* held the ota2 output common mode 50 to 150 mV off at ss_cold.
-.option klu
+* KLU solves this netlist 1.4 times faster than Sparse. Between the strobe
+* windows the local error control sets the pace, up to 20 ns. The relaxed
+* truncation error (trtol = 20) holds every figure, since the set-reset
+* latches are open only in the short strobe STB and no later step can swap
+* a held decision.
+.option klu trtol=20
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm)
+save v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm) v(xdut.lat) v(xdut.xq.xc0.dp) v(xdut.xq.xc0.dn) v(xdut.xq.xc1.dp) v(xdut.xq.xc1.dn) v(xdut.xq.xc2.dp) v(xdut.xq.xc2.dn) v(xdut.xq.xc3.dp) v(xdut.xq.xc3.dn)
 * 2 us ramp, 32 start-up cycles, the reset cycle and 128 cycles, ending in phi2
-tran 10n 159.72u
+tran 20n 159.72u
 let tran_points = length(time)
 echo "tran_points = $&tran_points"
-wrdata dcmean.dat v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm)
+wrdata dcmean.dat v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm) v(xdut.lat) v(xdut.xq.xc0.dp) v(xdut.xq.xc0.dn) v(xdut.xq.xc1.dp) v(xdut.xq.xc1.dn) v(xdut.xq.xc2.dp) v(xdut.xq.xc2.dn) v(xdut.xq.xc3.dp) v(xdut.xq.xc3.dn)
 rusage all
 .endc
 .end

@@ -80,7 +80,14 @@ summer = (bitstream.sample(times, data["v(xdut.wp)"], strobes)
           - bitstream.sample(times, data["v(xdut.wn)"], strobes))
 slips = int(np.count_nonzero(levels != bitstream.quantize(summer)))
 
+# latch decisions against the preamplifier outputs at each strobe
 start = RAMP + window[0] * bitstream.PERIOD
+edges = bitstream.rising_edges(times, data["v(xdut.lat)"], vdd / 2)
+edges = edges[(edges > start) & (edges < times[-1] - bitstream.PERIOD / 2)]
+wrong = sum(bitstream.strobe_errors(times, edges, data[f"v(xdut.xq.xc{index}.dp)"],
+                                    data[f"v(xdut.xq.xc{index}.dn)"], data[f"v(d{index})"], vdd)
+            for index in range(4))
+
 power = bitstream.average_power(times, data["v(vdd)"], data["i(vdd)"], start, start + WINDOW * bitstream.PERIOD)
 
 print(f"mean_y = {levels.mean():.6f}")
@@ -88,4 +95,5 @@ print(f"mean_err_pct = {bitstream.mean_error_pct(levels, vin):.4f}")
 print(f"supply_mw = {power * 1e3:.5f}")
 print(f"startup_cycles = {startup}")
 print(f"diag_decision_slips = {slips}")
+print(f"diag_strobe_errors = {wrong}")
 print(f"mosfets = {mosfet_count(folder / 'run.sp')}")

@@ -53,7 +53,7 @@ vclk clks 0 pwl(0 0 {tc1} 0 {tc1 + 2n} {vdd} {tc1 + th} {vdd} {tc1 + th + 2n} 0
 + {tc2} 0 {tc2 + 2n} {vdd} {tc2 + th} {vdd} {tc2 + th + 2n} 0
 + {tc3} 0 {tc3 + 2n} {vdd} {tc3 + th} {vdd} {tc3 + th + 2n} 0)
 rclk clks clk 50
-xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat cha chb clkgen
+xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat stb cha chb clkgen
 clat lat 0 20f
 
 * --------------------------------------------------------------------------

@@ -69,7 +69,7 @@ rinn ins un 2.5k
 
 * quantizer and its thresholds, latch held open
 xlad VREFP VREFN 0 r3p r1p vtp vcml r1n r3n vcmil ladder
-xq   VDD 0 ibc0 ibc1 ibc2 ibc3 outp outn r3p r1p r1n r3n gc gcb gcb gc 0
+xq   VDD 0 ibc0 ibc1 ibc2 ibc3 outp outn r3p r1p r1n r3n gc gcb gcb gc 0 0
 + d0 d1 d2 d3 d0b d1b d2b d3b quantizer
 
 * operating point servos

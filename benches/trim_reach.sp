@@ -34,7 +34,7 @@ vic3 vdd ibc3 0
 * clock
 vclk clks 0 pulse(0 {vdd} {tstart} 2n 2n {tclk / 2 - 2n} {tclk})
 rclk clks clk 50
-xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat cha chb clkgen
+xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat stb cha chb clkgen
 clat lat 0 20f
 
 * DAC at y = 0: two units up, two down
@@ -87,7 +87,7 @@ cl1n x1n 0 420f
 .control
 set noaskquit
 save v(x1p) v(x1n)
-tran 10n 23.0u
+tran 20n 23.0u
 let x1 = v(x1p) - v(x1n)
 echo "code offset_v" > trim_reach.dat
 let index = 0

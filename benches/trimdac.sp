@@ -34,7 +34,7 @@ vic3 vdd ibc3 0
 * clock
 vclk clks 0 pulse(0 {vdd} {tstart} 2n 2n {tclk / 2 - 2n} {tclk})
 rclk clks clk 50
-xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat cha chb clkgen
+xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat stb cha chb clkgen
 clat lat 0 20f
 
 * DAC at y = 0: two units up, two down
@@ -82,23 +82,33 @@ cl1n x1n 0 420f
 * --------------------------------------------------------------------------
 * The trapezoidal method takes about a third of the CPU of gear on this
 * sweep and moves no trim figure by more than 3 uV.
+* The chopper level is kept at the three reads of each code, and the post
+* script refuses a sweep in which any code was not chopped. A divider of
+* kit latch cells once missed toggles in slow, cold transients.
 .option method=trap
 
 .control
 set noaskquit
-save v(x1p) v(x1n)
-tran 10n 107.2u
+set num_threads=1
+save v(x1p) v(x1n) v(cha)
+tran 20n 107.2u
 let x1 = v(x1p) - v(x1n)
 echo "code offset_v" > trimdac.dat
+echo "code chop_first chop_second chop_third" > trimdac_chop.dat
 let code = 0
 while code < 32
   let edge = tstart + (14 + 3 * code) * tclk
   let ta = edge + 0.45 * tclk
   let tb = edge + 2.45 * tclk
+  let tm = ta + tclk
   meas tran x1a find x1 at=$&ta
   meas tran x1b find x1 at=$&tb
+  meas tran chopa find v(cha) at=$&ta
+  meas tran chopm find v(cha) at=$&tm
+  meas tran chopb find v(cha) at=$&tb
   let offset = (x1b - x1a) / 2
   echo "$&code $&offset" >> trimdac.dat
+  echo "$&code $&chopa $&chopm $&chopb" >> trimdac_chop.dat
   let code = code + 1
 end
 rusage all

@@ -6,7 +6,7 @@
 * passes its new state as phi1 rises, so CHA and CHB change 25 ns after
 * phi2 has opened.
 
-.subckt clkgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB LAT CHA CHB
+.subckt clkgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB LAT STB CHA CHB
 
 * input buffer
 XIN1 CLK   VSS VSS VDD VDD clkn  sky130_fd_sc_hd__inv_1
@@ -34,16 +34,46 @@ XC2D p2rc  VSS  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XI2D p2rc  VSS VSS VDD VDD p2dn sky130_fd_sc_hd__inv_1
 XJ2D p2dn  VSS VSS VDD VDD p2di sky130_fd_sc_hd__inv_1
 
-* comparator strobe, high from phi1d falling to phi1 rising
-XLT  p1i p1di VSS VSS VDD VDD lati sky130_fd_sc_hd__nor2_1
+* comparator strobes
+* LAT holds the latch from phi1d falling to phi1 rising. STB opens the
+* set-reset latches behind it for about 2.5 ns only, once the latch has
+* decided, because a latch held for the rest of the cycle can be flipped
+* by the kick of the comparator's input and threshold switches.
+XLT  p1i   p1di  VSS VSS VDD VDD lati  sky130_fd_sc_hd__nor2_1
+XR3D p1di  p1drc2 VSS sky130_fd_pr__res_high_po_0p35 l=19       $ 18 kohm
+XC3D p1drc2 VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10           $ 200 fF: 0.69 RC = 2.5 ns
+XI3D p1drc2 VSS VSS VDD VDD p1ddn sky130_fd_sc_hd__inv_1
+XST  p1di  p1ddn VSS VSS VDD VDD stbi  sky130_fd_sc_hd__nor2_1
 
 * chopper divider and its non-overlap
 * A master latch open in phi2 and a slave open in phi1 toggle once a
-* cycle. An edge-triggered flip-flop here toggled at random in transients
-* with 10 ns steps, because its master and slave raced within one step.
-* The non-overlap keeps these two latches apart by at least 20 ns.
-XDM  chq_n p2i VSS VSS VDD VDD chm  sky130_fd_sc_hd__dlxtp_1
-XDS  chm   p1i VSS VSS VDD VDD chq chq_n sky130_fd_sc_hd__dlxbp_1
+* cycle, and the non-overlap keeps the two apart by at least 20 ns. Each is
+* a gated set-reset pair of nand gates drawn from plain devices, whose
+* drains carry their diffusion. The kit's latch and nand cells hold the
+* state on nodes with almost no capacitance, which in slow transients
+* jumped to their other state between two time points and left the
+* chopper unswitched for a cycle.
+XMS  chq_n p2i  ms   VDD VSS divnand
+XMR  chq   p2i  mr   VDD VSS divnand
+XMQ  ms    chmn chm  VDD VSS divnand
+XMQN mr    chm  chmn VDD VSS divnand
+XSS  chm   p1i  ss   VDD VSS divnand
+XSR  chmn  p1i  sr   VDD VSS divnand
+XSQ  ss    chq_n chq VDD VSS divnand
+XSQN sr    chq  chq_n VDD VSS divnand
+
+* wiring
+CWM  chm   VSS 5f
+CWMN chmn  VSS 5f
+CWS  chq   VSS 5f
+CWSN chq_n VSS 5f
+
+* Power-up state. Without it the operating point settles both latches at
+* their balance point, where both chopper clocks are low, and ota1's
+* common-mode capacitors start from its open choppers.
+.ic v(chq)=0
+
+* chopper clocks
 XCA  chq_n chbd VSS VSS VDD VDD chai sky130_fd_sc_hd__nor2_1
 XCB  chq   chad VSS VSS VDD VDD chbi sky130_fd_sc_hd__nor2_1
 XCA1 chai  VSS VSS VDD VDD chan sky130_fd_sc_hd__inv_1
@@ -61,6 +91,7 @@ XBD1B VDD VSS p1dn P1DB clkdrv4
 XBD2  VDD VSS p2di P2D  clkdrv4
 XBD2B VDD VSS p2dn P2DB clkdrv4
 XBLT  VDD VSS lati LAT  clkdrv4
+XBST  VDD VSS stbi STB  clkdrv4
 XBCA  VDD VSS chad CHA  clkdrv4
 XBCB  VDD VSS chbd CHB  clkdrv4
 
@@ -88,3 +119,14 @@ XP1 mid IN  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 p
 XN2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=2.6  l=0.15 nf=1 ad=0.75 as=0.75 pd=5.78  ps=5.78    $ four 0.65 um fingers
 XP2 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58    $ rise time of the cell's 4 um of hvt
 .ends clkdrv4
+
+* --------------------------------------------------------------------------
+* Divider gate
+* --------------------------------------------------------------------------
+
+.subckt divnand A B Y VDD VSS
+XN1 Y   A mid VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.18 as=0.09 pd=1.86 ps=0.93    $ nand2_1 widths
+XN2 mid B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.09 as=0.18 pd=0.93 ps=1.86
+XP1 Y   A VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XP2 Y   B VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
+.ends divnand

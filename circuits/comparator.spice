@@ -2,7 +2,7 @@
 * comparator.spice  switched-capacitor threshold comparator with latch
 * ==========================================================================
 
-.subckt comparator VDD VSS IBN INP INN THP THN P1 P1B P2 P2B LAT Q QB
+.subckt comparator VDD VSS IBN INP INN THP THN P1 P1B P2 P2B LAT STB Q QB
 
 * ------------------------------------------------------------------------
 * Bias
@@ -95,11 +95,18 @@ XRLB LB   LATB VSS VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as
 * ------------------------------------------------------------------------
 * Buffer both latch nodes first. Driven straight into the set-reset pair,
 * the Miller load of each side depends on the last decision and favours it.
-XBA  XA   VSS  VSS VDD VDD SN  sky130_fd_sc_hd__inv_1
-XBB  XB   VSS  VSS VDD VDD RN  sky130_fd_sc_hd__inv_1
+* The buffers are gated by STB, so the pair is set only in the short
+* strobe after the decision and holds D through every later kick.
+XBA  XA   STB  VSS VSS VDD VDD SN  sky130_fd_sc_hd__nand2_1
+XBB  XB   STB  VSS VSS VDD VDD RN  sky130_fd_sc_hd__nand2_1
 
 XSR1 SN   QBI  VSS VSS VDD VDD QI  sky130_fd_sc_hd__nand2_1
 XSR2 RN   QI   VSS VSS VDD VDD QBI sky130_fd_sc_hd__nand2_1
+
+* wiring and drain diffusion, which the cells' netlists leave out
+CWQ  QI   VSS  5f
+CWQB QBI  VSS  5f
+
 XOQ  QBI  VSS  VSS VDD VDD Q  sky130_fd_sc_hd__inv_1
 XOQB QI   VSS  VSS VDD VDD QB sky130_fd_sc_hd__inv_1
 

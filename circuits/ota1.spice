@@ -3,40 +3,87 @@
 * ==========================================================================
 * CMO is the common-mode feedback output and LG the load gates. The parent
 * joins them, so that a testbench can break the common-mode loop there.
+*
+* Every mirror and replica is written in the unit fingers it is drawn in,
+* one width and length for each family, because the kit's models depend on
+* the finger width. The finger counts set the ratios, so the replicas carry
+* their branch's current density on both netlists.
 
 .subckt ota1 VDD VSS IBN INP INN OUTP OUTN VCM P1 P1B P2 P2B CHA CHB CMO LG
 
 * --------------------------------------------------------------------------
 * Bias
 * --------------------------------------------------------------------------
+* PMOS mirror from IBN in 4 um fingers, 1.25 uA each. NMOS mirror from VBN
+* in 1.5 um fingers, 3.75 uA each.
 
 * input diode and tail
-XMPD   IBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32   l=2    nf=1 ad=9.28  as=9.28  pd=64.58  ps=64.58  $ 10 uA from IBN, gm/ID 11
-XMPT   TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=88   l=2    nf=1 ad=25.52 as=25.52 pd=176.6  ps=176.6  $ 28 uA, slew 14 uA a side
+XMPD1  IBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 10 uA from IBN, gm/ID 10
+XMPD2  IBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPD3  IBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPD4  IBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPD5  IBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPD6  IBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPD7  IBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPD8  IBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT1  TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 30 uA, slew 15 uA a side
+XMPT2  TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT3  TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT4  TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT5  TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT6  TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT7  TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT8  TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT9  TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT10 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT11 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT12 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT13 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT14 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT15 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT16 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT17 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT18 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT19 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT20 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT21 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT22 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT23 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPT24 TAIL IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* sink gate, 5.4 uA
-XMPB1  VBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16.4 l=2    nf=1 ad=4.76  as=4.76  pd=33.38  ps=33.38
-XMNB   VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2.4  l=4    nf=1 ad=0.7   as=0.7   pd=5.38   ps=5.38   $ sink current density, 1/5
+* sink gate, 7.5 uA
+XMPBN1 VBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPBN2 VBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPBN3 VBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPBN4 VBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPBN5 VBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPBN6 VBN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMND1  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMND2  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
 
 * NMOS cascode gate, 2.5 uA
 * The triode device under the replica sets the fold nodes, and the replica
 * sits on it with the cascodes' own body effect.
-XMPB2  VCN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    nf=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMPBC1 VCN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMPBC2 VCN  IBN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMNRC  VCN  VCN  CNB  VSS  sky130_fd_pr__nfet_01v8     w=2.35 l=0.5  nf=1 ad=0.68  as=0.68  pd=5.28   ps=5.28   $ cascode replica, 1/6
 XMNRB  CNB  VCN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.07 l=10   nf=1 ad=0.31  as=0.31  pd=2.72   ps=2.72   $ fold level in triode, 0.06 to 0.09 V over the sinks' VDSAT
 
-* load gate level, 2.5 uA
+* load gate level, 3.75 uA
 * The replica load is diode-connected through a replica cascode, so that
-* it works at the loads' own VSD and VBP is the gate level at which they
-* carry the cascodes' current.
-XMNB2  VBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.2  l=4    nf=1 ad=0.35  as=0.35  pd=2.98   ps=2.98
-XMPRL  RLD  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2.5  l=2    nf=1 ad=0.73  as=0.73  pd=5.58   ps=5.58   $ load replica, width set for VBP within 25 mV of the loads' gate
-XMPRK  VBP  VCP  RLD  VDD  sky130_fd_pr__pfet_01v8_lvt w=7.5  l=1    nf=1 ad=2.18  as=2.18  pd=15.58  ps=15.58  $ cascode replica, 1/6
+* it works at the loads' own VSD. Load, cascode and sink fingers all run at
+* the current density of the folded branch, so VBP is the gate level at
+* which the loads carry the cascodes' current.
+XMNBL  VBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58   $ one sink finger
+XMPRL  RLD  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8     w=5    l=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ one load finger
+XMPRK1 VBP  VCP  RLD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ two cascode fingers
+XMPRK2 VBP  VCP  RLD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
 
-* PMOS cascode gate, 2.5 uA
-XMNB3  VCP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.2  l=4    nf=1 ad=0.35  as=0.35  pd=2.98   ps=2.98
-XMPRB  CPB  VCP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.85 l=2    nf=1 ad=0.25  as=0.25  pd=2.28   ps=2.28   $ load VSD in triode, 0.25 V at ss_cold
-XMPRC  VCP  VCP  CPB  VDD  sky130_fd_pr__pfet_01v8_lvt w=9.3  l=1    nf=1 ad=2.7   as=2.7   pd=19.18  ps=19.18  $ cascode replica, 1/5
+* PMOS cascode gate, 3.75 uA
+XMNBC  VCP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58   $ one sink finger
+XMPRB  CPB  VCP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.3  l=2    nf=1 ad=0.38  as=0.38  pd=3.18   ps=3.18   $ load VSD in triode, 0.25 V at ss_cold
+XMPRC1 VCP  VCP  CPB  VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ two cascode fingers
+XMPRC2 VCP  VCP  CPB  VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
 
 * chopper gate inverters for the PMOS side
 XMVAP  CHAN CHA  VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
@@ -67,9 +114,23 @@ XMIB3  FB   GB   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12   l=1    nf=1 ad=3.4
 XMIB4  FB   GB   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12   l=1    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58
 XMIB5  FB   GB   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12   l=1    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58
 
-* fold sinks, 29 uA
-XMNSA  FA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=12   l=4    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58  $ gm/ID 6 to 7, VDSAT under 0.3 V at ss_hot
-XMNSB  FB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=12   l=4    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58
+* fold sinks, 30 uA, eight fingers a side
+XMNSA1 FA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58   $ gm/ID 5.5 to 6.2, VDSAT 0.31 V at ss_hot
+XMNSA2 FA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSA3 FA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSA4 FA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSA5 FA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSA6 FA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSA7 FA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSA8 FA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSB1 FB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSB2 FB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSB3 FB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSB4 FB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSB5 FB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSB6 FB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSB7 FB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
+XMNSB8 FB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.5  l=4    nf=1 ad=0.43  as=0.43  pd=3.58   ps=3.58
 
 * output chopper at the fold nodes
 XMSO1  FA   CHA  SL   VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 0.3 to 0.5 kohm against 3 kohm into the cascode
@@ -77,23 +138,49 @@ XMSO2  FB   CHA  SR   VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.1
 XMSO3  FA   CHB  SR   VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMSO4  FB   CHB  SL   VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* NMOS cascodes
-XMNCN  OUTN VCN  SL   VSS  sky130_fd_pr__nfet_01v8     w=14   l=0.5  nf=1 ad=4.06  as=4.06  pd=28.58  ps=28.58  $ 15 uA, gm/ID 18
-XMNCP  OUTP VCN  SR   VSS  sky130_fd_pr__nfet_01v8     w=14   l=0.5  nf=1 ad=4.06  as=4.06  pd=28.58  ps=28.58
+* NMOS cascodes, four fingers a side
+XMNCN1 OUTN VCN  SL   VSS  sky130_fd_pr__nfet_01v8     w=3.5  l=0.5  nf=1 ad=1.01  as=1.01  pd=7.58   ps=7.58   $ 15 uA, gm/ID 18
+XMNCN2 OUTN VCN  SL   VSS  sky130_fd_pr__nfet_01v8     w=3.5  l=0.5  nf=1 ad=1.01  as=1.01  pd=7.58   ps=7.58
+XMNCN3 OUTN VCN  SL   VSS  sky130_fd_pr__nfet_01v8     w=3.5  l=0.5  nf=1 ad=1.01  as=1.01  pd=7.58   ps=7.58
+XMNCN4 OUTN VCN  SL   VSS  sky130_fd_pr__nfet_01v8     w=3.5  l=0.5  nf=1 ad=1.01  as=1.01  pd=7.58   ps=7.58
+XMNCP1 OUTP VCN  SR   VSS  sky130_fd_pr__nfet_01v8     w=3.5  l=0.5  nf=1 ad=1.01  as=1.01  pd=7.58   ps=7.58
+XMNCP2 OUTP VCN  SR   VSS  sky130_fd_pr__nfet_01v8     w=3.5  l=0.5  nf=1 ad=1.01  as=1.01  pd=7.58   ps=7.58
+XMNCP3 OUTP VCN  SR   VSS  sky130_fd_pr__nfet_01v8     w=3.5  l=0.5  nf=1 ad=1.01  as=1.01  pd=7.58   ps=7.58
+XMNCP4 OUTP VCN  SR   VSS  sky130_fd_pr__nfet_01v8     w=3.5  l=0.5  nf=1 ad=1.01  as=1.01  pd=7.58   ps=7.58
 
-* PMOS cascodes
-XMPCN  OUTN VCP  DL   VDD  sky130_fd_pr__pfet_01v8_lvt w=48   l=1    nf=1 ad=13.92 as=13.92 pd=96.58  ps=96.58  $ gm/ID 13, VSD 0.1 V
-XMPCP  OUTP VCP  DR   VDD  sky130_fd_pr__pfet_01v8_lvt w=48   l=1    nf=1 ad=13.92 as=13.92 pd=96.58  ps=96.58
+* PMOS cascodes, eight fingers a side
+XMPCN1 OUTN VCP  DL   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ gm/ID 13, VSD 0.1 V
+XMPCN2 OUTN VCP  DL   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCN3 OUTN VCP  DL   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCN4 OUTN VCP  DL   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCN5 OUTN VCP  DL   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCN6 OUTN VCP  DL   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCN7 OUTN VCP  DL   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCN8 OUTN VCP  DL   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCP1 OUTP VCP  DR   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCP2 OUTP VCP  DR   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCP3 OUTP VCP  DR   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCP4 OUTP VCP  DR   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCP5 OUTP VCP  DR   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCP6 OUTP VCP  DR   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCP7 OUTP VCP  DR   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPCP8 OUTP VCP  DR   VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    nf=1 ad=1.74  as=1.74  pd=12.58  ps=12.58
 
 * load chopper at the PMOS cascode sources
-XMSP1  LA   CHAN DL   LA   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58  $ well on the load side against body effect
+XMSP1  LA   CHAN DL   LA   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ well on the load side against body effect
 XMSP2  LB   CHAN DR   LB   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMSP3  LA   CHBN DR   LA   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMSP4  LB   CHBN DL   LB   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* PMOS loads
-XMPLN  LA   LG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=20   l=2    nf=1 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 15 uA, gm/ID 9
-XMPLP  LB   LG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=20   l=2    nf=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+* PMOS loads, four fingers a side
+XMPLN1 LA   LG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=5    l=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ 15 uA, gm/ID 9
+XMPLN2 LA   LG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=5    l=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58
+XMPLN3 LA   LG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=5    l=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58
+XMPLN4 LA   LG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=5    l=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58
+XMPLP1 LB   LG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=5    l=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58
+XMPLP2 LB   LG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=5    l=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58
+XMPLP3 LB   LG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=5    l=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58
+XMPLP4 LB   LG   VDD  VDD  sky130_fd_pr__pfet_01v8     w=5    l=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58
 
 * --------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback

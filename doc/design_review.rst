@@ -140,7 +140,7 @@ second reading of the plan as revised after them.
        1.5e-10 V^2 sampled thermal and 2.4e-11 V^2 unchopped flicker.
      - stretch DR left with 0.7 dB
      - Loads and PMOS cascodes inside a load chopper at the cascode
-       sources, sinks at gm/ID about 6.6, excess factor about 3.8.
+       sources, sinks at gm/ID about 6 (6.2 at tt), excess factor about 3.8.
      - noise_ota1 at every corner, project row noise_ota1
    * - R12
      - A whole-modulator run cost 744 s of one core, and CI 314
@@ -179,7 +179,7 @@ second reading of the plan as revised after them.
      - An excess factor of 2.5 needs sinks at gm/ID 2 to 2.6, which costs
        int1 its negative swing at ss_cold.
      - noise repair unreachable as planned
-     - Sinks at gm/ID about 6.6 and the ota1 line at 1.2e-10 V^2.
+     - Sinks at gm/ID about 6 and the ota1 line at 1.2e-10 V^2.
      - noise_ota1 at every corner, swing gain printed by stab_ota1
    * - R18
      - .noise runs with the choppers frozen, so an in-band integral
@@ -192,6 +192,9 @@ second reading of the plan as revised after them.
        353 CPU-minutes.
      - CI cannot land on a small machine
      - Integration method and strobe window judged again once the reset
-       pins the start. ci_time stays pending at its measured figure while
-       it is missed.
-     - CPU table in the verification document
+       pins the start. The set-reset latches behind the comparators are
+       opened only by a short strobe, after which trtol = 20, a strobe
+       window of 5 to 15 ns and steps up to 20 ns hold every figure.
+       ci_time stays pending at its measured figure while it is missed.
+     - CPU table in the verification document, and diag_strobe_errors of
+       dcmean, which checks each latch decision against its preamplifier

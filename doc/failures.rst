@@ -293,11 +293,12 @@ revised and drawn and the benches were moved onto the blocks from
        loads in 5 um fingers and the sinks in 3 um fingers, which fall in
        other model bins than the schematic's 20 and 12 um devices, while
        the replica and the bias devices keep their own widths.
-     - Tried once: fingers twice as wide in the layout, which the array
-       generator cannot draw, since it ties each unit to two fingers
-       sharing one diffusion. Open, and listed in signoff/pending. The
-       fix is to size the schematic's mirrors in the same unit fingers
-       as the drawn core.
+     - Tried first: fingers twice as wide in the layout, which the array
+       generator could not draw. Then every mirror and replica was
+       written as the drawn unit fingers, one width and length a family
+       at matched current density (section 9), and the clock tracks were
+       moved away from the held CMFB nets. x1's common mode then stays
+       within 9 mV of VCM at every corner on the extracted core.
      - dcmean, every corner, extracted, and a 30 us cut at tt on both
        netlists
    * - stab_ota2 margins of 0 degrees at ss_cold, ss_hot and ff_cold
@@ -350,16 +351,17 @@ revised and drawn and the benches were moved onto the blocks from
      - settle, tt
    * - gm1 8% lower on the extracted core than on the schematic, 165.5 uS
        at ss_hot against 160 uS
-     - Not proven. The drawn pair and tail fingers (3 and 5.5 um) fall in
-       other model bins than the schematic's 12 and 88 um devices, and the
-       core draws about 6 uA less.
-     - None yet. The row holds at every corner with 3.4% margin.
+     - The drawn pair and tail fingers (3 and 5.5 um) differ in the
+       models from the schematic's 12 and 88 um devices, and the core drew
+       about 6 uA less.
+     - The tail is drawn and simulated as 4 um fingers at 30 uA. gm1 is
+       187 uS at ss_hot on the extracted core.
      - stab_ota1, ss_hot, extracted
    * - Trim steps of -870 to +1049 uV at ss, -40 C, 1.6 V with nominal
        passives, and -377 to +891 uV with low passives
-     - Not found. The same jumps of up to 1 mV between codes appear in
-       single runs at ss_cold and differ between two runs of one deck.
-     - None yet. Listed in signoff/pending under crossing_runs.
+     - The chopper divider missed toggles (section 9).
+     - Divider of plain-device nand gates. Steps of 262 to 295 uV at ss,
+       -40 C, 1.6 V.
      - trimdac at the crossings, commit 1cf2e8e, extracted
 
 8 Cost of the whole-modulator run
@@ -422,7 +424,62 @@ reached by a deck that could be kept, so ci_time stays pending.
      - kept. 620 s at 0 FS. The steps must stay small from the strobe
        to the start of phi2, or the latches swap.
 
-Two hazards found in these runs are open. The deck as it was also swaps at
+   * - Set-reset latch gated by the strobe LAT, today's window and
+       settings
+     - 835
+     - 73654
+     - 0.156
+     - D0 and D2 still fell and rose again 18 ns after the rising edge
+       (section 9). Iterations 380,259.
+   * - The above with trtol = 20
+     - 557
+     - 55651
+     - 0.156
+     - clean at tt, but at ss_cold 0.625 %FS, 279 late changes of D and
+       three codes that were not thermometer codes. Not kept.
+   * - The above with a breakpoint every 1 ns in the window
+     - 742
+     - 42320
+     - 0.156
+     - 17 decision slips against 7, and only 12% fewer Newton
+       iterations (222,264), since each point took more. Not kept.
+   * - The above with no window
+     - 593
+     - 27441
+     - 65.1
+     - the latches stepped across the strobe. Not kept.
+   * - chgtol = 1e-16 or 1e-15 in place of the window (25 us cut)
+     - 101 to 270
+     - 5076 to 23865
+     - cut
+     - latch decisions against the preamplifier outputs wrong by up to
+       0.7 V with trtol = 20, or three times the iterations with the
+       default trtol. Not kept.
+   * - bypass = 1 (25 us cut)
+     - 123
+     - 8578
+     - cut
+     - 1.5% more iterations. Not kept.
+   * - Short strobe STB for the set-reset latches, trtol = 20, window of
+       0.5 ns steps from 3 to 22 ns
+     - 1071
+     - 56518
+     - 0.156
+     - no late change of D at tt or ss_cold, strobe errors 2 and 0.
+       259,876 iterations. Kept as the base.
+   * - The above with the window cut to 5 to 15 ns and steps up to 20 ns
+     - 561
+     - 37431
+     - 0.156
+     - kept. 215,361 iterations, 17% fewer. The CPU figure was taken
+       with four other runs on the machine.
+
+The CPU figures of this session's rows were taken with other runs on the
+machine and differ from a quiet machine by up to 1.7 times, so the
+accepted points and Newton iterations are the figures to compare. The
+run stays above its 300 s, and ci_time stays pending.
+
+The two hazards below were open until the strobe was split (section 9). The deck as it was also swaps at
 ss_cold, 32 to 47 ns after the falling clock edge and past its window, with
 one non-thermometer code inside the 128-cycle window. And at tt the
 bitstream changes about 18.5 ns after the rising clock edge in 63
@@ -430,3 +487,106 @@ transitions and holds a non-thermometer code through phi1, after the DAC
 has used the bits, although the set-reset latches are meant to hold D for
 a whole cycle. The decision-slip count does not see either of them, and
 neither has been traced to its cause yet.
+
+9 Strobe, chopper divider and common mode of the drawn core
+===========================================================
+
+The failures below were found while the whole-modulator run was made
+cheaper. Each was traced with its internal nodes saved in a short copy of
+the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - The CI run of commit c5ba790 ended in an error: two dcmean runs at
+       ff_cold were stopped at the bench's 40-minute limit.
+     - One whole-modulator run took 2,200 s and more at ff_cold with the
+       machine fully loaded (89,000 time points).
+     - The cheaper run of section 8.
+     - CI of c5ba790, dcmean, ff_cold
+   * - D changed 18 to 20 ns after the rising clock edge in 60 to 106
+       transitions a run at tt, and 32 to 47 ns after the falling edge at
+       ss_cold, with up to three codes that were not thermometer codes.
+     - The regenerative latch held its decision from phi1d falling to
+       phi1 rising, and the set-reset latch behind it stayed open all
+       that time. With comparator 0's nodes saved, XA and XB exchanged
+       states within one 0.33 ns step while the preamplifier outputs had
+       moved by 60 to 80 mV as the threshold switches opened. No device
+       can do that while XXPB is off, so Newton's method had jumped the
+       held latch to its other state, and the set-reset latch followed.
+     - The set-reset latch is gated by STB, a pulse of 2.7 ns (ff_cold)
+       to 6.1 ns (ss_cold) that clkgen starts with LAT. Gated by a short
+       LAT alone, it still swapped once LAT fell at ss_cold, where the
+       reset of the latch and the closing of the gate met in one step.
+       No late change of D is left at tt or ss_cold.
+     - dcmean, tt and ss_cold, 0.35 FS
+   * - The trim sweep was not monotonic at ss, -40 C, 1.6 V (steps of
+       -870 uV), and now and then at ss_cold.
+     - The chopper divider (kit latch cells) missed a toggle in slow,
+       cold transients, so the two reads of a code fell in one chopper
+       state and kept ota1's offset. Its storage node has almost no
+       capacitance in the cell netlist and jumped to the other state
+       between two time points. A divider of kit nand cells with 5 fF on
+       each state node still missed one to five toggles a sweep, one of
+       them with nothing switching at all.
+     - The divider's nand gates are drawn from plain devices, whose
+       drains carry their diffusion, with 5 fF of wiring on each state
+       node. The trimdac bench records the chopper level at each read
+       and its post script refuses a sweep with an unchopped code. No
+       miss in the sweep at tt, ss_cold or ss, -40 C, 1.6 V, or in 105
+       cycles of clkgen alone with 20 ns steps.
+     - trimdac, ss_cold_nominal crossing, and a clkgen deck of 105
+       cycles
+   * - settle read 296 ns at tt and x1 reached -0.18 V where -0.5 V was
+       due, with the new divider.
+     - The operating point settled both divider latches at their balance
+       point, so both chopper clocks were low and ota1 started with its
+       choppers open. The CMFB capacitors took charge from that state.
+     - An .ic that starts the divider's output low, in clkgen. A
+       .nodeset there was lost when the operating point needed gmin
+       stepping. 174 ns and -0.47 V again, 140 to 213 ns over the four
+       corners.
+     - settle, tt
+   * - The chopper gap of the phases bench read -1,953 ns with the new
+       divider.
+     - The bench measured the first chopper edges, which come from the
+       power-up state.
+     - The edges are measured after 1.5 us.
+     - phases, tt, ss_cold, ff_cold
+   * - x1's common mode 20 to 26 mV off in a static check on the extracted
+       core, and 23 mV off at ss_cold on the schematic
+     - Each mirror and replica was one wide device in the schematic, while
+       the layout draws 3 to 6 um fingers, and the kit's models depend on
+       finger width. Ratios tuned on the schematic were off once drawn.
+     - Every mirror family is written as unit fingers of one width and
+       length at matched current density (tail 24 x 4 um, sinks 8 x 1.5 um
+       a side, loads 4 x 5 um, PMOS cascodes 8 x 6 um, replicas one or two
+       units), and the layout draws exactly those. Writing w and nf on one
+       device gave 47.9 uA against 44.5 uA for the same fingers as
+       separate devices, so each finger is its own instance. Static error
+       +2.5 to +5.9 mV on both netlists.
+     - ota1 alone with its outputs held at VCM and its inputs at VCMI,
+       four corners, both netlists
+   * - x1's common mode alternated by about 55 mV with the chopper state
+       on the extracted core
+     - The CHB trunk ran beside CMO (8.9 fF), then, with the trunks
+       reordered by name, CHAN beside BP (10.5 fF).
+     - Explicit trunk order, with the held CMFB nets nearest the devices
+       and the clocks beyond the quiet nets.
+     - int1 over 40 cycles, tt, extracted
+   * - x1's common mode a steady 24 to 29 mV low on the extracted core
+     - Clock tracks in the routing channels ran beside AP (P1B, 3.4 fF)
+       and CMO (P2B and P2). The edge on AP at the end of phi1 reaches BP
+       through the refresh capacitor before BP is isolated, so charge is
+       lost every cycle.
+     - Clock tracks at the bottom of each channel and held nets at the
+       top. x1's common mode within 9 mV of VCM at every corner. A
+       remaining 1 fF from CHB to CMO gives about 3 mV of alternation.
+     - int1 over 40 cycles, tt, extracted, and runs with those
+       capacitances removed from the netlist
+

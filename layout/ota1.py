@@ -112,19 +112,30 @@ MATCHED = [
 ARRAY_FINGERS = 4         # a device in two mirrored units of two fingers
 
 # Rows from the bottom up, each of one well and threshold kind. A matched
-# group goes by its side-A prefix, and devices left out end up in rows of
-# their own at the top.
+# group goes by its side-A prefix, unit fingers in parallel by their name
+# without the number, and devices left out end up in rows of their own at
+# the top.
 FLOORPLAN = [
     "XMS1N XMS2N XMS3N XMS4N XMS5 XMS6 XMS7 XMS8",                      # CMFB switches
-    "XMNB XMNB2 XMNB3 XMNRC XMNRB XMVAN XMVBN XMSI1 XMSI2 XMSI3 XMSI4",  # bias, input chopper
+    "XMND XMNBL XMNBC XMNRC XMNRB XMVAN XMVBN XMSI1 XMSI2 XMSI3 XMSI4",  # bias, input chopper
     "XMNCN XMSO1 XMSO3 XMNSA XMSO2 XMSO4 XMNCP",                        # fold
     "XMIA",                                                             # input pair
-    "XMPT XMPD XMPB1 XMPB2 XMPRC XMPRB",                                # PMOS bias
+    "XMPT XMPD XMPBN XMPBC XMPRC XMPRB",                                # PMOS bias
     "XMPCN XMPCP XMS1P XMS2P XMS3P XMS4P XMS5P XMS6P XMS7P XMS8P",      # cascodes, CMFB switches
     "XMSP1 XMSP3",                                                      # load chopper, LA well
     "XMSP2 XMSP4",                                                      # load chopper, LB well
     "XMVAP XMVBP XMPRL XMPLN",                                          # loads
 ]
+
+# Nets that hold the common-mode control on capacitors for part of the
+# cycle, and the clocks. A few fF from a clock into a held net moved the
+# output common mode by tens of mV, so the two never run side by side.
+# Channels put the clock tracks at the bottom and the held nets at the
+# top. The trunks of AN to BP stand nearest the devices and those of CMO
+# and LG between VSS and VCM, with quiet nets between them and the clocks.
+HELD = ["AN", "AP", "BN", "BP", "CMO", "LG"]
+CLOCKS = ["CHAN", "CHBN", "CHA", "CHB", "P1", "P1B", "P2", "P2B"]
+PORTS_OUTER = ["INP", "INN", "IBN", "VSS", "CMO", "LG", "VCM", "OUTP", "OUTN", "VDD"]
 
 
 def nm(value_um):
@@ -290,13 +301,21 @@ def finger_count(width):
     return least
 
 
-def plain_island(device):
-    count = finger_count(device.width)
+def parallel_key(device):
+    return (frozenset((device.drain, device.source)), device.gate, device.body,
+            device.kind, device.lvt, device.width, device.length)
+
+
+def plain_island(group):
+    """One diffusion for a device and the equal devices in parallel with it."""
+    first = group[0]
+    count = finger_count(first.width)
     fingers = []
-    for index in range(count):
-        left, right = (device.source, device.drain) if index % 2 == 0 else (device.drain, device.source)
+    for index in range(count * len(group)):
+        device = group[index // count]
+        left, right = (first.source, first.drain) if index % 2 == 0 else (first.drain, first.source)
         fingers.append(Finger(device.gate, left, right, device.length, device.name))
-    return Island(fingers, snap(device.width / count), device.kind, device.lvt, device.body)
+    return Island(fingers, snap(first.width / count), first.kind, first.lvt, first.body)
 
 
 def matched_island(first, second):
@@ -313,22 +332,33 @@ def matched_island(first, second):
         raise ValueError(f"{devices[0].name}: a matched group needs equal devices on both sides")
     width, length, kind, lvt, body = sizes.pop()
 
-    # ABBA units, each device on two mirrored units
-    pattern = "ABBA" * len(first)
+    # ABBA units of two fingers
+    # A device wider than one finger sits on two mirrored units. Devices of
+    # one finger, written as the unit fingers of a mirror, fill the units
+    # in pairs.
+    sides = (("A", first), ("B", second))
+    if width > FINGER_MAX:
+        per_device = ARRAY_FINGERS
+        units = {side: [(one, one) for one in group + group[::-1]] for side, group in sides}
+    elif len(first) % 4 == 0:
+        per_device = 1
+        units = {side: list(zip(group[0::2], group[1::2])) for side, group in sides}
+    else:
+        raise ValueError(f"{devices[0].name}: unit fingers of a matched group come in fours a side")
+    pattern = "ABBA" * (len(units["A"]) // 2)
     slots = {side: [at for at, letter in enumerate(pattern) if letter == side] for side in "AB"}
     owner = {}
-    for side, group in (("A", first), ("B", second)):
-        for index, device in enumerate(group):
-            owner[slots[side][index]] = device
-            owner[slots[side][-1 - index]] = device
+    for side in "AB":
+        for slot, unit in zip(slots[side], units[side]):
+            owner[slot] = unit
 
     fingers = [Finger(common, common, common, length, "dummy")]
     for slot in range(len(pattern)):
-        device = owner[slot]
-        fingers.append(Finger(device.gate, common, device.drain, length, device.name))
-        fingers.append(Finger(device.gate, device.drain, common, length, device.name))
+        left, right = owner[slot]
+        fingers.append(Finger(left.gate, common, left.drain, length, left.name))
+        fingers.append(Finger(right.gate, right.drain, common, length, right.name))
     fingers.append(Finger(common, common, common, length, "dummy"))
-    return Island(fingers, snap(width / ARRAY_FINGERS), kind, lvt, body)
+    return Island(fingers, snap(width / per_device), kind, lvt, body)
 
 
 def make_bands(devices):
@@ -340,8 +370,16 @@ def make_bands(devices):
             islands[prefix_a] = matched_island(first, second)
             for one in first + second:
                 islands.setdefault(one.name, islands[prefix_a])
+    groups = {}
     for one in devices:
-        islands.setdefault(one.name, plain_island(one))
+        if one.name not in islands:
+            groups.setdefault(parallel_key(one), []).append(one)
+    for group in groups.values():
+        island = plain_island(group)
+        for one in group:
+            islands[one.name] = island
+    for one in devices:
+        islands.setdefault(re.sub(r"\d+$", "", one.name), islands[one.name])
 
     # rows of the floor plan, then whatever it does not name
     placed, rows = set(), []
@@ -517,7 +555,7 @@ def channel_height(nets):
 
 def route_channel(shapes, leads, bottom, trunk_x):
     """One met2 track a net across a channel. Returns {net: track y}."""
-    nets = sorted({one.net for one in leads}, key=lambda net: min(one.x for one in leads if one.net == net))
+    nets = sorted({one.net for one in leads}, key=lambda net: track_rank(net, leads))
     tracks = {net: bottom + TRACK_MARGIN + index * TRACK_PITCH for index, net in enumerate(nets)}
     for net, y in tracks.items():
         xs = [one.x for one in leads if one.net == net] + ([trunk_x[net]] if net in trunk_x else [])
@@ -557,10 +595,26 @@ def draw_ring(shapes, box):
 # Core
 # --------------------------------------------------------------------------
 
+def trunk_rank(net):
+    if net in PORTS_OUTER:
+        return (3, PORTS_OUTER.index(net), net)
+    if net in CLOCKS:
+        return (2, CLOCKS.index(net), net)
+    if net in HELD:
+        return (0, HELD.index(net), net)
+    return (1, 0, net)
+
+
+def track_rank(net, leads):
+    group = 0 if net in CLOCKS else 2 if net in HELD else 1
+    return (group, min(one.x for one in leads if one.net == net))
+
+
 def place_trunks(rows, ports, left, right):
     """x of a met3 trunk for every port and every net that meets more than one channel.
 
-    Each trunk stands on the side nearer to its leads, inner nets closest to the devices.
+    Each trunk stands on the side nearer to its leads, in the order of
+    trunk_rank from the devices outwards.
     """
     channels = [{one.net for one in leads} for leads in rows]
     nets = {net for net in set().union(*channels) if sum(net in one for one in channels) > 1} | set(ports)
@@ -571,7 +625,7 @@ def place_trunks(rows, ports, left, right):
         sides["left" if sum(xs) / len(xs) < middle else "right"].append(net)
     trunk_x = {}
     for side, members in sides.items():
-        members.sort(key=lambda net: (net in ports, net))
+        members.sort(key=trunk_rank)
         for index, net in enumerate(members):
             trunk_x[net] = (left - TRUNK_GAP - index * TRUNK_PITCH if side == "left"
                             else right + TRUNK_GAP + index * TRUNK_PITCH)

@@ -103,3 +103,20 @@ def test_quantize_is_odd():
 def test_quantize_rejects_nan():
     with pytest.raises(ValueError):
         bitstream.quantize([0.1, float("nan")])
+
+
+def test_rising_edges_interpolate():
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 0.0, 0.0, 2.0])
+    assert np.allclose(bitstream.rising_edges(times, values, 1.0), [0.5, 3.5])
+
+
+def test_strobe_errors_count_wrong_side_only():
+    times = np.linspace(0, 4e-6, 4001)
+    strobes = np.array([1e-6, 2e-6])
+    dp = np.where(times < 1.5e-6, 0.30, 0.40)
+    dn = np.full_like(times, 0.35)
+    right = np.where(times < 1.5e-6, 1.8, 0.0)
+    assert bitstream.strobe_errors(times, strobes, dp, dn, right, 1.8) == 0
+    assert bitstream.strobe_errors(times, strobes, dp, dn, 1.8 - right, 1.8) == 2
+    assert bitstream.strobe_errors(times, strobes, dn + 1e-3, dn, right, 1.8) == 0

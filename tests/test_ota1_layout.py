@@ -57,3 +57,47 @@ def test_bands_hold_one_well_and_threshold_each():
 def test_layout_is_on_grid_and_labels_every_port():
     shapes = ota1.build(PORTS, DEVICES, CAPACITORS)
     assert sorted(text for text, _, _ in shapes.texts) == sorted(PORTS)
+
+
+def test_unit_fingers_are_drawn_at_their_own_width():
+    for device in DEVICES:
+        if device.width <= ota1.FINGER_MAX:
+            assert [island.width for _, island in fingers_of(device.name)] == [device.width], device.name
+
+
+def test_fingers_in_parallel_share_one_diffusion():
+    for stem in ("XMPD", "XMPT", "XMPBN", "XMND", "XMPCN", "XMPRK"):
+        islands = {id(island) for device in DEVICES if device.name.rstrip("0123456789") == stem
+                   for _, island in fingers_of(device.name)}
+        assert len(islands) == 1, stem
+
+
+def test_mirror_families_share_one_finger():
+    widths = {device.name.rstrip("0123456789"): device.width for device in DEVICES}
+    families = [("XMPD", "XMPT", "XMPBN", "XMPBC"), ("XMND", "XMNBL", "XMNBC", "XMNSA", "XMNSB"),
+                ("XMPLN", "XMPLP", "XMPRL"), ("XMPCN", "XMPCP", "XMPRK", "XMPRC")]
+    for family in families:
+        assert len({widths[stem] for stem in family}) == 1, family
+
+
+def test_clocks_never_run_beside_held_nets(monkeypatch):
+    channels, trunks = [], {}
+    route_channel, place_trunks = ota1.route_channel, ota1.place_trunks
+
+    def record_channel(*args):
+        tracks = route_channel(*args)
+        channels.append(sorted(tracks, key=tracks.get))
+        return tracks
+
+    def record_trunks(*args):
+        trunks.update(place_trunks(*args))
+        return trunks
+
+    monkeypatch.setattr(ota1, "route_channel", record_channel)
+    monkeypatch.setattr(ota1, "place_trunks", record_trunks)
+    ota1.build(PORTS, DEVICES, CAPACITORS)
+    left = sorted((net for net, x in trunks.items() if x < 0), key=trunks.get)
+    right = sorted((net for net, x in trunks.items() if x > 0), key=trunks.get)
+    for order in channels + [left, right]:
+        for one, other in zip(order, order[1:]):
+            assert not {one, other} & set(ota1.CLOCKS) or not {one, other} & set(ota1.HELD), (one, other)

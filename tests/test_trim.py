@@ -99,3 +99,50 @@ def test_reach_refuses_reversed_ends():
 def test_reach_refuses_full_sweep():
     with pytest.raises(ValueError):
         trim.reach(ideal())
+
+
+def chopped(codes=32, high=1.6):
+    """Chopper levels of codes three cycles long under a divider that toggles every cycle."""
+    levels, state = {}, True
+    for code in range(codes):
+        first = high if state else 0.0
+        second = 0.0 if state else high
+        levels[code] = (first, second, first)
+        state = not state
+    return levels
+
+
+def write_chopper(path, levels):
+    path.write_text("code chop_first chop_second chop_third\n"
+                    + "".join(f"{code} {' '.join(map(repr, values))}\n" for code, values in levels.items()))
+    return path
+
+
+def test_chopper_read_back(tmp_path):
+    levels = chopped()
+    assert trim.read_chopper(write_chopper(tmp_path / "chop.dat", levels)) == levels
+
+
+def test_toggling_chopper_passes():
+    assert trim.unchopped(chopped()) == []
+
+
+def test_missed_toggle_between_reads_is_found():
+    levels = chopped()
+    levels[5] = (1.6, 1.6, 0.0)             # divider held over the first integration
+    levels[9] = (0.0, 1.6, 1.6)             # divider held over the second
+    assert trim.unchopped(levels) == [5, 9]
+
+
+def test_missed_toggle_in_reset_is_accepted():
+    levels = chopped()
+    for code in range(12, 32):
+        levels[code] = tuple(1.6 - value for value in levels[code])
+    assert trim.unchopped(levels) == []
+
+
+def test_chopper_file_needs_its_header(tmp_path):
+    path = tmp_path / "chop.dat"
+    path.write_text("code offset_v\n0 1e-3\n")
+    with pytest.raises(ValueError):
+        trim.read_chopper(path)

@@ -125,3 +125,27 @@ def startup_cycles(common_modes, reference, tolerance):
         index = settled_from(samples - np.asarray(reference, dtype=float), 0.0, tolerance)
         worst = max(worst, samples.size if index is None else index)
     return worst
+
+
+def rising_edges(times, values, level):
+    """Times at which values rise through level, by linear interpolation."""
+    times = _check_times(times)
+    values = np.asarray(values, dtype=float)
+    if values.shape != times.shape:
+        raise ValueError("times and values differ in length")
+    index = np.flatnonzero((values[:-1] <= level) & (values[1:] > level))
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def strobe_errors(times, strobes, preamp_p, preamp_n, output, vdd, margin=2e-3):
+    """Decisions that disagree with the preamplifier outputs just ahead of the strobe.
+
+    A comparator's output is high when its preamplifier's DP lies below DN.
+    Differences within margin are left out, since either decision is right there.
+    """
+    ahead = np.asarray(strobes, dtype=float) - 0.1e-9
+    difference = sample(times, preamp_p, ahead) - sample(times, preamp_n, ahead)
+    decided = sample(times, output, ahead + PERIOD / 4) > vdd / 2
+    wrong = (difference < 0) != decided
+    return int(np.count_nonzero(wrong & (np.abs(difference) > margin)))

@@ -31,6 +31,45 @@ def read_sweep(path):
     return offsets
 
 
+def read_chopper(path):
+    """{code: (first, second, third)} chopper levels at the three phi1 reads of each code."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    if not lines or lines[0].split() != ["code", "chop_first", "chop_second", "chop_third"]:
+        raise ValueError(f"{path}: the header is not 'code chop_first chop_second chop_third'")
+    levels = {}
+    for line in filter(str.strip, lines[1:]):
+        words = line.split()
+        try:
+            code, values = int(words[0]), tuple(float(word) for word in words[1:])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}: unreadable line {line!r}") from None
+        if len(values) != 3 or not all(map(math.isfinite, values)) or code in levels:
+            raise ValueError(f"{path}: bad line {line!r}")
+        levels[code] = values
+    return levels
+
+
+def unchopped(levels):
+    """Codes whose two integrations did not fall in opposite chopper states.
+
+    The chopper must change state once between the first and second reads
+    and once more before the third, or the chopped ota1 offset stays in the
+    difference of the first and third reads.
+    """
+    highest = max(max(values) for values in levels.values())
+    if highest <= 0:
+        raise ValueError("the chopper clock never went high")
+    wrong = []
+    for code, values in sorted(levels.items()):
+        first, second, third = (value > highest / 2 for value in values)
+        if first == second or third != first:
+            wrong.append(code)
+    return wrong
+
+
 def figures(offsets):
     """Input-referred figures of a full sweep, in volts.
 

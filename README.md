@@ -21,7 +21,7 @@ hand-written SPICE on the kit's devices, sized from gm/ID tables that
             |     |        |                    +-----------------+--------+                          |
             |     +----- DAC (4 units to VREFP/VREFN) <-----------------------------------------------+
  CAL_SHORT -+ (inputs to VCM)
- CLK --> clkgen (phi1, phi1d, phi2, phi2d, latch, chopper clocks)     IBIAS --> bias --> every amplifier
+ CLK --> clkgen (phi1, phi1d, phi2, phi2d, latch strobes, chopper clocks)  IBIAS --> bias --> every amplifier
 ```
 
 ## 1 Results
@@ -65,8 +65,8 @@ the project's own rows from dc_mean_offlevel down.
 | switch_settling (time constants in 468 ns) | at least 10 | 42 | ss_cold | schematic |
 
 The drawn core passes DRC with zero errors and matches its schematic in
-LVS (66 devices, 16 ports). Its area is 15,663 um^2 and its extracted wiring
-capacitance about 1 pF. The layout is shown in `doc/ota1_layout.png`.
+LVS (146 devices, 16 ports). Its area is 20,983 um^2. The layout is shown in
+`doc/ota1_layout.png`, made by `make plots`.
 
 Supply power is that of the IP's VDD pin. The bridge has its own
 excitation source and draws a further 0.65 mW at 1.8 V. Noise figures are
@@ -103,14 +103,15 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `circuits/` | one block a file: clkgen, bias, ota1, trimdac, ota2, sumamp, comparator, ladder, and the parents int1, int2, summer, quantizer, modulator |
 | `benches/` | ngspice decks and their post scripts |
 | `layout/` | gdstk script that draws the ota1 core from its netlist (`make gds`) |
-| `tools/` | gm/ID tables, the measurements that the post scripts use, and the CPU table of a sign-off run |
+| `tools/` | gm/ID tables, the measurements that the post scripts use, the CPU table of a sign-off run, and the layout picture (`make plots`, with KLayout's Python module) |
 | `tests/` | pytest of the measurement code, its input cases and the planted faults |
 | `signoff/` | sign-off configurations (modulator, drawn ota1 core, crossings), the locked limits and the pending list |
 | `doc/` | design review table, failure log, verification record and the layout plot |
 
-Capacitors named `CW...` in the parent blocks are estimated wire loads, not
-designed parts. The wiring inside the drawn ota1 core comes from its
-extraction instead.
+Capacitors named `CW...` are estimated wire loads, not designed parts. In
+clkgen and the comparator they also stand for the drain diffusion that the
+kit's cell netlists leave out. The wiring inside the drawn ota1 core comes
+from its extraction instead.
 
 `make crossings` runs the shortest bench of each block at the crossings of
 the supply, temperature and passive ranges, outside CI.
