@@ -474,7 +474,21 @@ reached by a deck that could be kept, so ci_time stays pending.
      - kept. 215,361 iterations, 17% fewer. The CPU figure was taken
        with four other runs on the machine.
 
-The CPU figures of this session's rows were taken with other runs on the
+   * - The kept deck at ff_cold and 0.35 FS
+     - 2534
+     - 61569
+     - 0.156
+     - 950,093 iterations in the CI run of commit 52dc766, against
+       214,390 at tt. A first run stopped at the bench's former 40-minute
+       limit. A 6 us cut needs 15.7 Newton iterations a time point against
+       4.6 at tt, with steps of 5, 10 or 20 ns alike, with Sparse as with
+       KLU, with the default trtol, and with gmin or rshunt raised. clkgen
+       alone needs twice its tt iterations there, its divider replaced or
+       not, and the trim sweep at ff_cold needs 818,000 iterations (1398 s)
+       against 92,000 at tt. The cause is not found. The bench's limit is
+       90 minutes.
+
+The CPU figures of this revision's rows were taken with other runs on the
 machine and differ from a quiet machine by up to 1.7 times, so the
 accepted points and Newton iterations are the figures to compare. The
 run stays above its 300 s, and ci_time stays pending.

@@ -29,37 +29,40 @@ so its elapsed time is its CPU time when each job has a core of its own.
 The table below is made by `python3 tools/cpu_table.py
 build/signoff/lodrift/spec` after the CI run named under it.
 
-CI run of commit 262fa93 (all four corners, 96 runs of the modulator's
-configuration). Other simulations shared the machine during part of it, so
-some elapsed times read high. The whole of that CI run took 28,486 s of
-user CPU time (475 CPU-minutes) and 92 minutes on eight cores, against the
-budget of 150 CPU-minutes, so ci_time stays pending. The dcmean runs use
-394 of those minutes: 645 s at tt alone, 830 to 1040 s a run under full
-load, and up to 2071 s at ff_cold, where about 120 time points fall in the
-20 ns after each rising clock edge.
+CI run of commit 52dc766 on a fresh clone (all four corners, 96 runs of
+the modulator's configuration, eight runs at a time on eight cores). Its
+spec group took 4114 s. The whole CI run took 26,631 s of user CPU time
+(444 CPU-minutes) and 93 minutes on eight cores, against the budget of 150
+CPU-minutes, so ci_time stays pending. The
+dcmean runs use 85% of the spec group: 608 to 634 s a run at tt, 503 to
+646 s at ss_hot and ss_cold, and 2534 to 2767 s at ff_cold, where each
+time point needs about three times the Newton iterations (design failure
+log, section 8). The trim sweep at ff_cold has the same excess, 1399 s
+against 146 to 166 s at the other corners.
 
 .. code-block:: text
 
    =============  ====  =========  ===============
    Bench          Runs  Total (s)  Largest run (s)
    =============  ====  =========  ===============
-   cmp_threshold  4     597        198
-   dcmean         20    23655      2071
-   noise_ota1     4     9          2
-   offset_ota2    20    8          1
-   phases         4     56         15
-   settle         4     204        66
-   stab_ota1      4     162        95
-   stab_ota2      4     72         26
-   stab_sum       4     207        58
+   cmp_threshold  4     275        78
+   dcmean         20    20952      2767
+   noise_ota1     4     14         5
+   offset_ota2    20    6          0
+   phases         4     51         14
+   settle         4     214        69
+   stab_ota1      4     182        82
+   stab_ota2      4     87         29
+   stab_sum       4     294        85
    switch         4     1          0
-   trim_reach     20    694        42
-   trimdac        4     1398       914
-   all            96    27064
+   trim_reach     20    791        54
+   trimdac        4     1865       1399
+   all            96    24731
    =============  ====  =========  ===============
 
-The trimdac run of 914 s is the tt run whose first codes read wrong before
-the reset was lengthened. A trimdac run alone takes 122 to 190 s.
+Against the CI run of commit 262fa93, cmp_threshold fell from 597 to 275 s
+and the dcmean runs at tt from 830 to 1040 s to about 620 s each, while
+the dcmean runs at ff_cold stay the largest single cost.
 
 3 Whole-modulator run
 =====================
@@ -71,42 +74,59 @@ starts from a reset. Each run prints its accepted time points
 (tran_points) and its MOSFET count (mosfets), so its cost is tracked by
 count as well as by time.
 
-The table below compares the deck before and after the changes of this
-revision, at tt and 0.35 FS, each run alone on this machine with ota1 on
-its schematic (the extracted core adds its drawn fingers, 858 MOSFETs in
-the CI runs). The clock
-drivers are two inverters of the project's own in place of four buf_8 and
-seven buf_4 cells, which takes 114 MOSFETs out of every time point. Every
-other lever tried is listed in the design failure log, section 8.
+Each run also prints diag_strobe_errors, the number of latch decisions in
+the window that disagree with the sign of the comparator's preamplifier
+outputs just before LAT rises, where those differ by more than 2 mV. It
+read 0 to 4 in the 20 runs of the CI run of commit 52dc766, against
+disagreements of hundreds of mV when the strobe window was removed.
+
+The table below compares the decks of the last three revisions at tt and
+0.35 FS. The first two rows were run alone on this machine with ota1 on its
+schematic. The last row is the CI run of commit 52dc766, with the extracted
+core and eight runs sharing the machine, which slows each run by up to 1.7
+times, so its Newton iterations are the figure to compare.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 12 12 12 12
+   :widths: 30 10 12 12 12 12 12
 
    * - Deck
      - MOSFETs
      - Time points
+     - Newton iterations
      - CPU (s)
      - Error (%FS)
      - Start-up (cycles)
    * - Kit buffers, floating start
      - 854
      - 71359
+     - not kept
      - 837
      - 0.156
      - 15
    * - Own drivers, latch divider, held reset
      - 751
      - 74372
+     - 380,259 (counted with the gated latch)
      - 645
      - 0.156
      - 15
+   * - Short strobe STB, trtol = 20, window of 5 to 15 ns, steps up to
+       20 ns, extracted core
+     - 900
+     - 37325
+     - 214390
+     - 619 (loaded)
+     - 0.156
+     - 15
 
-The run is 1.3 times cheaper, against the 2.5 times that the budget of 300
-s a run needs. The faster settings (trapezoidal method, trtol = 20, a
-strobe window narrowed to each corner's strobe) reached 201 to 305 s but
-let decided comparator latches swap before phi2, and once corrupted the
-loop at tt and at ss_cold, so they were not kept.
+The iterations fell by 44%, but the extracted core and the new blocks added
+149 MOSFETs. From 1.7 ms an iteration with 751 MOSFETs, scaled to 900, a run
+at tt is estimated at about 440 s of one core on a quiet machine, against
+the budget of 300 s. No quiet run of this deck was made.
+At ff_cold a run needs 932,597 to 950,093 iterations for the same cycles
+and took 2534 to 2767 s in that CI run. Every lever tried is listed in the
+design failure log, section 8.
 
 4 Crossings of the ranges
 =========================
@@ -145,37 +165,44 @@ corners are defined in `signoff/crossings.toml`.
      - -40
      - low
 
-The figures below come from `signoff sim signoff/crossings.toml` on commit
-1cf2e8e (the command of `make crossings`, run with one job). All figures
-are on the extracted ota1 core where a bench holds it.
+The figures below come from `signoff sim signoff/crossings.toml` on the
+tree of commit 52dc766 (the command of `make crossings`, four jobs). All
+figures are on the extracted ota1 core where a bench holds it. The rows are
+the specification's and the project's, read at each crossing.
 
 .. code-block:: text
 
-   Bench      Figure           ss_cold_nom  ff_hot_lowV  ff_cold_highRC  ss_cold_lowRC
-   settle     settle_ns        201.5        213.8        205.7           177.3
-   stab_ota1  pm_dm_deg        91.8         85.3         86.2            91.1
-   stab_ota1  pm_cm_deg        89.6         86.1         86.3            89.5
-   stab_ota1  dc_gain_db       66.7         63.5         68.2            66.7
-   stab_ota1  swing_gain_db    65.0         57.3         67.7            65.0
-   stab_ota1  gm1_us           190.2        161.2        198.7           190.2
-   stab_ota2  pm_dm_deg        73.0         70.6         74.5            70.5
-   stab_ota2  pm_cm_deg        94.5         91.6         90.5            97.4
-   stab_ota2  dc_gain_db       73.7         71.3         78.3            70.5
-   stab_sum   pm_dm_deg        92.8         84.9         -               -
-   stab_sum   pm_cm_deg        55.6         59.2         -               -
-   stab_sum   dc_gain_db       65.2         55.7         -               -
-   trimdac    trim_step_min    -870.0       271.1        263.8           -377.2
-   trimdac    trim_step_max    1048.7       283.8        323.7           891.4
-   trimdac    trim_span_mv     4.078        4.301        4.509           3.908
-   trimdac    untrimmed_uv     -1021.6      276.6        -1104.7         -1125.7
+   Row                Unit   ss_cold_nom  ff_hot_lowV  ff_cold_highRC  ss_cold_lowRC
+   settling           ns     172.7        189.1        177.6           151.8
+   trim_monotonic     uV     273.8        271.3        286.6           224.9
+   trim_span          mV     4.319        4.300        4.531           3.992
+   trim_step          uV     292.1        282.3        299.7           281.0
+   offset_untrimmed   uV     -70.96       -71.84       -59.16          -65.81
+   pm_ota1            deg    91.75        84.69        85.13           90.94
+   pm_ota1_cm         deg    89.51        85.94        86.14           89.34
+   pm_ota2            deg    72.96        70.55        74.45           70.51
+   pm_ota2_cm         deg    94.48        91.63        90.46           97.41
+   pm_sum             deg    92.84        84.87        87.87           90.83
+   pm_sum_cm          deg    55.57        59.18        52.81           58.44
+   clock_nonoverlap   ns     39.11        26.02        33.80           32.34
+   clock_delayed_lag  ns     10.79        7.659        9.675           8.488
+   clock_chop_gap     ns     1.346        0.734        0.579           1.330
+   cmp_errors         count  0            0            0               0
+   cmp_delay          ns     1.124        0.772        0.488           1.123
+   gm_ota1            uS     224.3        181.1        231.4           224.3
+   gain_ota1          dB     66.31        62.25        66.70           66.31
+   noise_ota1         uV^2   56.98        96.39        54.46           64.91
+   gain_ota2          dB     73.66        71.33        78.34           70.45
+   gain_sum           dB     65.21        55.73        66.09           64.69
+   switch_settling    tau    47.35        70.32        69.93           53.84
 
-The trim sweep misses trim_monotonic and trim_step at both slow, cold
-crossings. The same irregular code-to-code jumps of up to 1 mV were seen
-in single runs at ss_cold, where two runs of one deck differed by 1 mV at
-the first code. Its cause is not found yet, so these crossings stay listed
-in signoff/pending. gm1 at 85 C and 1.6 V on the fast process, 161.2 uS,
-is 0.7% over its 160 uS row. Benches with a dash had not finished when this
-record was written.
+Every row holds at every crossing. LAT rises 7.3 to 10.7 ns after phi1
+falls at the crossings, inside the strobe window of the whole-modulator
+run, and STB lasts 3.6 to 4.8 ns. The trim sweep is monotonic at both slow,
+cold crossings since the chopper divider was rebuilt (design failure log,
+section 9). Before, it read steps of -870 and -377 uV there. The mismatch
+benches run their seeds at ss_cold only, so they give no crossing figure.
+The whole-modulator run is not repeated at the crossings.
 
 5 Mismatch
 ==========
@@ -186,13 +213,12 @@ offset. trim_reach runs int1 with its input shorted at trim codes 16, 0 and
 31 and prints the untrimmed input-referred offset and the margin by which
 codes 0 and 31 still bracket it, in LSB.
 
-In the CI run of commit 262fa93, at ss_cold over 20 seeds, the sigma of
-ota2's input offset was 0.71 mV (row at most 1 mV). The trim reach is
-taken from the CI run of commit 1cf2e8e, whose trim_reach runs had finished
-when this record was written (the run as a whole had not). At ss_cold over
-20 seeds the worst margin was 12.8 LSB (row at least 2 LSB), and the
-untrimmed input-referred offset had a worst of -1013 uV and a sigma of
-354 uV.
+In the CI run of commit 52dc766, at ss_cold over 20 seeds, the sigma of
+ota2's input offset was 0.71 mV (row at most 1 mV). The worst trim reach
+margin was 14.0 LSB (row at least 2 LSB), and the untrimmed input-referred
+offset had a worst of -424 uV and a sigma of 243 uV. Before ota1's mirrors
+were drawn in unit fingers the same figures were 12.8 LSB, -1013 uV and
+354 uV (CI run of commit 1cf2e8e).
 
 6 Trim sweep against a pair offset
 ==================================

@@ -27,45 +27,44 @@ hand-written SPICE on the kit's devices, sized from gm/ID tables that
 ## 1 Results
 
 The table below gives the worst figure over the four corners (tt, ss_cold,
-ss_hot, ff_cold) of each row that is built. Unless the last column says
-otherwise, every figure comes from the CI run of commit 262fa93 (signoff
-1.6c). The drawn ota1 core is simulated as extracted from its layout with
-capacitance only, in every bench that holds it (settle, stab_ota1,
-noise_ota1, trimdac, trim_reach, dcmean); every other block is schematic
-with junction areas and estimated wire loads. The trim rows come from
-single runs of `signoff sim` on commit 1cf2e8e, after the trim benches
-were given a longer reset. The limits are the specification's, apart from
-the project's own rows from dc_mean_offlevel down.
+ss_hot, ff_cold) of each row that is built. Every figure comes from the CI
+run of commit 52dc766 (signoff 1.6c). The drawn ota1 core is simulated as
+extracted from its layout with capacitance only, in every bench that holds
+it (settle, stab_ota1, noise_ota1, trimdac, trim_reach, dcmean). Every other
+block is schematic with junction areas and estimated wire loads. The
+limits are the specification's, apart from the project's own rows from
+dc_mean_offlevel down.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| settling (full DAC step to 0.05%) | at most 400 ns | 239.5 ns | ss_hot | extracted |
-| trim_monotonic (smallest step) | at least 0 uV | 220.0 uV | ss_cold | extracted, 1cf2e8e |
-| trim_span (each side of zero) | at least 3.5 mV | 3.867 mV | ff_cold | extracted, 1cf2e8e |
-| trim_step (largest step) | at most 400 uV | 372.0 uV | ss_cold | extracted, 1cf2e8e |
-| offset_untrimmed (printed) | none | -1420 uV | ff_cold | extracted, 1cf2e8e |
-| dc_mean (-0.5, 0, +0.5 FS) | at most 2 %FS | 0.39 %FS | ff_cold, -0.5 FS | extracted |
-| dc_transfer_tt (+/-0.25, +/-0.75 FS) | at most 2 %FS | 0.39 %FS | tt, -0.25 FS | extracted |
-| power (VDD pin, tt) | at most 1.1 mW | 0.505 mW | tt | extracted |
-| startup (common modes within 50 mV) | at most 32 cycles | 161 cycles, unmet | every corner | extracted |
-| pm_ota1, pm_ota1_cm | at least 60, 45 deg | 84.9, 86.3 deg | ff_cold | extracted |
+| settling (full DAC step to 0.05%) | at most 400 ns | 213 ns | ss_hot | extracted |
+| trim_monotonic (smallest step) | at least 0 uV | 238.0 uV | ff_cold | extracted |
+| trim_span (each side of zero) | at least 3.5 mV | 3.887 mV | ff_cold | extracted |
+| trim_step (largest step) | at most 400 uV | 316.0 uV | ss_cold | extracted |
+| offset_untrimmed (printed) | none | -87.9 uV | ff_cold | extracted |
+| dc_mean (-0.5, 0, +0.5 FS) | at most 2 %FS | 0.39 %FS | ff_cold, +0.5 FS | extracted |
+| dc_transfer_tt (+/-0.25, +/-0.75 FS) | at most 2 %FS | 0 %FS | tt | extracted |
+| power (VDD pin, tt) | at most 1.1 mW | 0.531 mW | tt | extracted |
+| startup (common modes within 50 mV) | at most 32 cycles | 18 cycles | ff_cold, +0.5 FS | extracted |
+| pm_ota1, pm_ota1_cm | at least 60, 45 deg | 83.7, 86.1 deg | ff_cold | extracted |
 | pm_ota2, pm_ota2_cm | at least 60, 45 deg | 70.5, 91.8 deg | ss_hot | schematic |
 | pm_sum, pm_sum_cm | at least 60, 45 deg | 84.6, 53.5 deg | ff_cold, ss_cold | schematic |
-| dc_mean_offlevel (0.35 FS) | at most 2 %FS | 0.23 %FS | ss_hot | extracted |
-| clock_nonoverlap | at least 20 ns | 20.3 ns | ff_cold | schematic |
-| clock_delayed_lag | at least 3 ns | 5.7 ns | ff_cold | schematic |
-| clock_chop_gap | at least 0 ns | 0.55 ns | ff_cold | schematic |
+| dc_mean_offlevel (0.35 FS) | at most 2 %FS | 0.16 %FS | every corner | extracted |
+| clock_nonoverlap | at least 20 ns | 20.4 ns | ff_cold | schematic |
+| clock_delayed_lag | at least 3 ns | 5.9 ns | ff_cold | schematic |
+| clock_chop_gap | at least 0 ns | 0.58 ns | ff_cold | schematic |
 | cmp_errors (thresholds +/-5 mV, overload) | 0 | 0 | all corners | schematic |
-| cmp_delay (strobe to bitstream) | at most 15 ns | 0.91 ns | ss_cold | schematic |
-| gm_ota1 | at least 160 uS | 165.5 uS | ss_hot | extracted |
-| gain_ota1, gain_ota2, gain_sum | at least 60, 50, 50 dB | 66.7, 73.7, 62.6 dB | ss_cold, ff_cold, ss_hot | extracted, schematic, schematic |
-| noise_ota1 (sum of three estimates from .noise) | at most 120 uV^2 | 85.6 uV^2 | ss_hot | extracted |
+| cmp_delay (strobe to bitstream) | at most 15 ns | 1.14 ns | ss_cold | schematic |
+| gm_ota1 | at least 160 uS | 187.0 uS | ss_hot | extracted |
+| gain_ota1, gain_ota2, gain_sum | at least 60, 50, 50 dB | 65.3, 73.7, 62.6 dB | ss_hot, ff_cold, ss_hot | extracted, schematic, schematic |
+| noise_ota1 (sum of three estimates from .noise) | at most 120 uV^2 | 79.0 uV^2 | ss_hot | extracted |
 | offset_ota2 (one sigma, 20 seeds) | at most 1 mV | 0.71 mV | ss_cold | schematic |
-| trim_reach (20 seeds) | at least 2 LSB | 12.8 LSB | ss_cold | extracted |
+| trim_reach (20 seeds) | at least 2 LSB | 14.0 LSB | ss_cold | extracted |
 | switch_settling (time constants in 468 ns) | at least 10 | 42 | ss_cold | schematic |
 
 The drawn core passes DRC with zero errors and matches its schematic in
-LVS (146 devices, 16 ports). Its area is 20,983 um^2. The layout is shown in
+LVS (142 transistors and 4 capacitors drawn, 75 devices once netgen
+merges parallel fingers, 16 ports). Its area is 20,983 um^2. The layout is shown in
 `doc/ota1_layout.png`, made by `make plots`.
 
 Supply power is that of the IP's VDD pin. The bridge has its own
