@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import bitstream  # noqa: E402
 import settling  # noqa: E402
 
 TOLERANCE = 5e-4        # of the step
@@ -29,13 +30,10 @@ def read_columns(path):
 
 
 def last_rise(times, values, level):
-    above = values > level
-    rises = np.flatnonzero(~above[:-1] & above[1:])
+    rises = bitstream.rising_edges(times, values, level)
     if rises.size == 0:
         raise ValueError("phi2 never rises")
-    index = rises[-1]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
+    return rises[-1]
 
 
 def main():

@@ -36,9 +36,10 @@ XJ2D p2dn  VSS VSS VDD VDD p2di sky130_fd_sc_hd__inv_1
 
 * comparator strobes
 * LAT holds the latch from phi1d falling to phi1 rising. STB opens the
-* set-reset latches behind it for about 2.5 ns only, once the latch has
-* decided, because a latch held for the rest of the cycle can be flipped
-* by the kick of the comparator's input and threshold switches.
+* set-reset latches behind it for 2.7 ns (ff_cold) to 6.1 ns (ss_cold)
+* only, once the latch has decided, because a latch held for the rest of
+* the cycle can be flipped by the kick of the comparator's input and
+* threshold switches.
 XLT  p1i   p1di  VSS VSS VDD VDD lati  sky130_fd_sc_hd__nor2_1
 XR3D p1di  p1drc2 VSS sky130_fd_pr__res_high_po_0p35 l=19       $ 18 kohm
 XC3D p1drc2 VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10           $ 200 fF: 0.69 RC = 2.5 ns

@@ -10,46 +10,35 @@ CODES = 32
 MIDDLE = 15.5
 
 
-def read_sweep(path):
-    """{code: offset in volts} from the two-column file that the trimdac bench writes."""
+def _read_codes(path, names):
+    """{code: values} from a file whose header is names and whose first column is the code."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
     lines = path.read_text().split("\n")
-    if not lines or lines[0].split() != ["code", "offset_v"]:
-        raise ValueError(f"{path}: the header is not 'code offset_v'")
-    offsets = {}
-    for line in filter(str.strip, lines[1:]):
-        words = line.split()
-        try:
-            code, offset = int(words[0]), float(words[1])
-        except (IndexError, ValueError):
-            raise ValueError(f"{path}: unreadable line {line!r}") from None
-        if len(words) != 2 or not math.isfinite(offset) or code in offsets:
-            raise ValueError(f"{path}: bad line {line!r}")
-        offsets[code] = offset
-    return offsets
-
-
-def read_chopper(path):
-    """{code: (first, second, third)} chopper levels at the three phi1 reads of each code."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    lines = path.read_text().split("\n")
-    if not lines or lines[0].split() != ["code", "chop_first", "chop_second", "chop_third"]:
-        raise ValueError(f"{path}: the header is not 'code chop_first chop_second chop_third'")
-    levels = {}
+    if not lines or lines[0].split() != names:
+        raise ValueError(f"{path}: the header is not {' '.join(names)!r}")
+    rows = {}
     for line in filter(str.strip, lines[1:]):
         words = line.split()
         try:
             code, values = int(words[0]), tuple(float(word) for word in words[1:])
         except (IndexError, ValueError):
             raise ValueError(f"{path}: unreadable line {line!r}") from None
-        if len(values) != 3 or not all(map(math.isfinite, values)) or code in levels:
+        if len(words) != len(names) or not all(map(math.isfinite, values)) or code in rows:
             raise ValueError(f"{path}: bad line {line!r}")
-        levels[code] = values
-    return levels
+        rows[code] = values
+    return rows
+
+
+def read_sweep(path):
+    """{code: offset in volts} from the two-column file that the trimdac bench writes."""
+    return {code: values[0] for code, values in _read_codes(path, ["code", "offset_v"]).items()}
+
+
+def read_chopper(path):
+    """{code: (first, second, third)} chopper levels at the three phi1 reads of each code."""
+    return _read_codes(path, ["code", "chop_first", "chop_second", "chop_third"])
 
 
 def unchopped(levels):
