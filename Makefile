@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
 VIN     ?= 0.35
 CORNER  ?= tt
 
-.PHONY: all tables gds plots run crossings test check clean
+.PHONY: all tables gds plots run cal_rtl flow crossings test check clean
 
 all: tables gds
 
@@ -26,13 +26,21 @@ gds: build/gds/ota1.gds
 build/gds/ota1.gds: layout/ota1.py circuits/ota1.spice
 	$(PYTHON) layout/ota1.py $@
 
-# layout picture for the datasheet, outside CI
+# datasheet pictures and performance table from a sign-off run, outside CI
+RUN    ?= build/signoff/lodrift/spec
+SOURCE ?= the sign-off run in $(RUN)
+
 plots: gds
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/ota1.gds doc/ota1_layout.png
+	$(PYTHON) tools/plots.py --run $(RUN) --seed 1 --out doc
+	$(PYTHON) tools/datasheet_rows.py $(RUN)/table.md --source "$(SOURCE)"
 
-# whole modulator on a bridge input, prints the 128-cycle mean
-run:
+# whole modulator on a bridge input against the model, and the model's
+# spectrum of a -6 dBFS tone
+run: tables gds
 	signoff sim signoff/lodrift.toml dcmean --corner $(CORNER) --at vin=$(VIN) --out build/run
+	signoff sim signoff/lodrift.toml model_sndr --corner $(CORNER) --samples 0 --out build/run_model
+	$(PYTHON) tools/plots.py --only spectrum --record build/run_model/spec/model_sndr/$(CORNER)/sndr.rec --out build/run
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_nominal,ff_hot_low_supply,ff_cold_high_passives,ss_cold_low_passives
@@ -41,6 +49,15 @@ SHORTEST  := phases switch cmp_threshold stab_ota1 settle noise_ota1 stab_ota2 o
 crossings: tables gds
 	signoff sim signoff/crossings.toml $(SHORTEST) --corner $(CROSSINGS) --samples 0 --out build/crossings -j 4 \
 	  > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# calibration engine benches in Icarus, on the design values
+cal_rtl:
+	mkdir -p build/cal_rtl
+	SIGNOFF_DIR=build/cal_rtl $(PYTHON) benches/cal_rtl.py
+
+# calibration engine through the stock ORFS flow
+flow:
+	$(PYTHON) benches/cal_flow.py --out build/flow
 
 # Python measurement tests
 test:

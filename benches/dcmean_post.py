@@ -90,6 +90,10 @@ wrong = sum(bitstream.strobe_errors(times, edges, data[f"v(xdut.xq.xc{index}.dp)
 
 power = bitstream.average_power(times, data["v(vdd)"], data["i(vdd)"], start, start + WINDOW * bitstream.PERIOD)
 
+# transistor record for the model comparison, one level a line as the model writes it
+with open(folder / "transistor.rec", "w") as record:
+    record.writelines(f"{int(round(level / bitstream.LEVEL_STEP))}\n" for level in levels)
+
 print(f"mean_y = {levels.mean():.6f}")
 print(f"mean_err_pct = {bitstream.mean_error_pct(levels, vin):.4f}")
 print(f"supply_mw = {power * 1e3:.5f}")

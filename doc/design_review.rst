@@ -36,8 +36,9 @@ second reading of the plan as revised after them.
        the offsets of ota2, sumamp and each comparator from block runs.
      - offset_ota2 over 20 fixed seeds of the kit's mismatch at ss_cold,
        its sigma held to 1 mV by the project row offset_ota2. The calib
-       bench at every corner and over 20 seeds is not built yet and is
-       listed in signoff/pending.
+       bench at every corner and over 20 seeds at ss_cold, whose runs also
+       calibrate with Vos2 at +3 and -3 mV (diag_offset_vos2_plus_uv and
+       diag_offset_vos2_minus_uv).
    * - R2
      - The bridge was excited from VDD, so its 0.65 mW landed in the
        supply power, which read 1.28 mW against 1.1 mW.
@@ -103,8 +104,8 @@ second reading of the plan as revised after them.
      - hides an open loop at the corners
      - An input away from every level and threshold (0.35 FS) runs at
        every corner under the same limits.
-     - dcmean, project row dc_mean_offlevel at every corner. The agreement
-       at 0.35 FS waits for the model and is listed in signoff/pending.
+     - dcmean, project row dc_mean_offlevel at every corner, and
+       model_agreement at 0.35 FS at every corner.
    * - S2
      - The settling row judges the schematic OTA, while the specification
        asks for the extracted one. Layout capacitance that lowers the
@@ -114,7 +115,8 @@ second reading of the plan as revised after them.
        configuration of kind analog, under the same limits, and the model
        takes its ota1 parameters from that netlist.
      - settle in signoff/ota1.toml on the extracted core at every corner.
-       The model is not built yet and is listed in signoff/pending.
+       The model's characterisation includes ota1 from the same extracted
+       netlist.
    * - R9
      - The trim bench read x1 once in phi1 and once in phi2, in opposite
        chopper states. A 1 mV offset planted in ota1's pair moved the
@@ -198,3 +200,14 @@ second reading of the plan as revised after them.
        ci_time stays pending at its measured figure while it is missed.
      - CPU table in the verification document, and diag_strobe_errors of
        dcmean, which checks each latch decision against its preamplifier
+       outputs at the strobe
+   * - R20
+     - The plan compared ramp-weighted estimates, while the row names
+       the 128-cycle DC mean. A model off by 0.6% FS passes the estimate
+       while the plain means can differ by 1.38%.
+     - the row would report another figure than it claims
+     - model_diff_pct is the difference of the plain 128-cycle means of
+       the transistors and the model from the same integrator reset. The
+       difference of the ramp-weighted estimates is printed beside it as
+       diag_ramp_diff_pct.
+     - model_agreement, dcmean at +0.5 and +0.35 FS at every corner

@@ -604,3 +604,100 @@ the bench.
      - int1 over 40 cycles, tt, extracted, and runs with those
        capacitances removed from the netlist
 
+
+10 Model, calibration engine and flow
+=====================================
+
+The failures below were met while the model, its characterisation, the
+calibration engine and its flow were built. The figures of the
+characterisation come from `signoff sim` of the model benches, one corner
+at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - The characterisation takes about 53 s of CPU at ff_cold against
+       about 20 s, 37 s of it in the short int1 transient that reads the
+       untrimmed offset (27,000 Newton iterations for 1,119 time points,
+       against 2,962 for 386 at tt).
+     - clkgen alone over 3.5 us needed 9,250 iterations at ff_cold and
+       3,437 at tt. With the clock drivers' nfets at a length of 0.18 um
+       it needed 3,944. Neither 2 fF on the drivers' middle nodes
+       (9,919), hvt pfets (10,836), pfets at 0.18 um (11,942) nor gear
+       integration (9,250) changed it, while ff at 27 C (3,709) and tt at
+       -40 C (5,592) did not show it. The kit's nfet_01v8 at 0.15 um
+       needs many Newton steps at each clock edge at ff and -40 C. This
+       is also the excess of the whole-modulator run at ff_cold (section
+       8).
+     - Tried: the drivers' nfets at 0.18 um with widths raised by the
+       same ratio. The phases stayed put (non-overlap 20.345 ns at
+       ff_cold), the offset transient fell to 15.8 s, and a dcmean run at
+       ff_cold and +0.5 FS to 448,909 iterations and 1,178 s (from about
+       940,000 and 2,534 to 2,767 s). But the whole-modulator runs lost
+       accuracy: at ss_cold and 0.35 FS x2's common mode left its 50 mV
+       band in cycle 143, so startup read 144 cycles against 15 with the
+       old drivers in the same deck, with 16 latch decisions that
+       disagreed with their preamplifier against 2. At ff_cold startup
+       read 31 cycles with 12 such decisions. The change was withdrawn.
+       Only the drivers of P1, P1B, P2, P2B (6,960 iterations) or only
+       the others (8,316) do not reach the gain. The characterisation
+       stays at about 53 s at ff_cold, recorded under ci_time.
+     - clkgen over 3.5 us at tt and ff_cold; phases at tt, ss_cold,
+       ff_cold and the four crossings; dcmean at tt, ss_cold, ss_hot
+       (0.35 and 0.5 FS) and ff_cold (0.5 FS) with each driver
+   * - The untrimmed offset read 54.2 uV at tt with no reset after the
+       operating point, and 60.35 uV with one reset cycle.
+     - The first integration started from the operating point's charge.
+     - One reset cycle before the two reads.
+     - characterisation at tt
+   * - The untrimmed offset read 39.8 uV at ff_cold with both reads in one
+       chopper state and 51 to 54 uV in the other, while they agreed
+       within 0.3 uV at tt.
+     - The residue of ota1's offset after chopping differs between the
+       two chopper states at ff_cold.
+     - The divider of the characterisation deck starts in the state that
+       the trim benches read, so the model's offset is that of the trim
+       figures.
+     - characterisation at tt and ff_cold
+   * - The logic bench reported 64 false failures with a parameter file
+       of 2% DAC unit mismatch.
+     - With the input shorted the loop idles on the middle DAC level, so
+       unit mismatch leaves an offset of vref (w0 + w1 - w2 - w3) / a1,
+       which the expected code left out. The same term was in the
+       characterised untrimmed offset, read with y = 0, and the model
+       adds it again from the unit weights.
+     - The bench adds the term to the expected offset, and the
+       characterisation takes it out of the untrimmed offset, so it is
+       counted once.
+     - cal_rtl on a stress parameter file, and calib at ss_cold with
+       mismatch
+   * - The calibration testbench counted 683 cycles to CAL_DONE where the
+       engine takes 682.
+     - The loop read CAL_DONE in the same time step as the rising edge
+       that sets it, before the non-blocking update, and waited one more
+       edge.
+     - The edges are counted by an always block that stops on CAL_DONE.
+     - calib, tt, nominal parameters
+   * - The first engine needed rst_n released just after a rising edge of
+       CLK, and the flow timed rst_n as a clocked input released 2 to
+       100 ns after the edge.
+     - A power-on reset can be released at any time, so the first cycles
+       of the sequence could see a metastable state.
+     - Two registers synchronise the release, rst_n is a false path into
+       them, and the sequence runs from the synchronised reset. The
+       calibration takes 684 cycles, and the routed engine has a hold
+       slack of 0.103 ns at the fast corner.
+     - cal_rtl and the flow
+   * - The planted Cs1 unit at a tenth of its area left the dynamic range
+       at 92.9 dB (95.5 dB without it).
+     - At -60 dBFS the loop's output moves over a few levels, so the
+       unit's error adds little in band. The full 5-level swing at -6 dBFS
+       turns the short unit into distortion.
+     - The fault is aimed at the SNDR row, which reads 37.8 dB with it and
+       90.2 dB without it at tt.
+     - model_dr and model_sndr at tt on a patched copy

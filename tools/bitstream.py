@@ -85,6 +85,15 @@ def mean_error_pct(levels, vin):
     return abs(levels.mean() - vin) / FULL_SCALE * 100
 
 
+def ramp_weighted_mean(levels):
+    """Input estimate of the calibration window, outputs weighted 127, 126, ..., 0 (V)."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 2:
+        raise ValueError("a ramp needs at least two output levels")
+    weights = np.arange(levels.size - 1, -1, -1, dtype=float)
+    return float(np.dot(weights, levels) / weights.sum())
+
+
 def settled_from(samples, target, tolerance):
     """Index of the first sample after which every sample lies within tolerance of target.
 

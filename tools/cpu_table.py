@@ -1,11 +1,12 @@
 # ==========================================================================
 # cpu_table.py  run time per bench from the sign-off logs
 # ==========================================================================
-"""Sums the time that ngspice reports at the end of each run.
+"""Sums the time of each run of a sign-off.
 
 Every deck ends with `rusage all`. A run is one ngspice process on one
 thread, so on a machine with a free core for each job its elapsed time is
-its CPU time.
+its CPU time. A command bench prints cpu_s, the CPU time of all its
+processes, which is taken in place of the ngspice figure.
 """
 
 import argparse
@@ -14,20 +15,28 @@ import sys
 from pathlib import Path
 
 PATTERN = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+COMMAND = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 
 
-def run_seconds(log):
-    """Seconds of one run, or None when the log holds no such line."""
-    found = PATTERN.findall(Path(log).read_text(errors="replace"))
-    return float(found[-1]) if found else None
+def run_seconds(folder):
+    """Seconds of one run folder, or None when its logs hold no time."""
+    folder = Path(folder)
+    for name, pattern in (("command.log", COMMAND), ("run.log", PATTERN)):
+        log = folder / name
+        if log.is_file():
+            found = pattern.findall(log.read_text(errors="replace"))
+            if found:
+                return float(found[-1])
+    return None
 
 
 def collect(spec):
     """{bench: [(run, seconds or None)]} for every run folder under spec/."""
     benches = {}
-    for log in sorted(Path(spec).glob("*/*/run.log")):
-        bench, run = log.parent.parent.name, log.parent.name
-        benches.setdefault(bench, []).append((run, run_seconds(log)))
+    folders = {log.parent for pattern in ("*/*/run.log", "*/*/command.log") for log in Path(spec).glob(pattern)}
+    for folder in sorted(folders):
+        bench, run = folder.parent.name, folder.name
+        benches.setdefault(bench, []).append((run, run_seconds(folder)))
     return benches
 
 

@@ -1,0 +1,97 @@
+# ==========================================================================
+# dcmean.py  whole modulator on transistors against the model
+# ==========================================================================
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
+import bitstream  # noqa: E402
+import simulate  # noqa: E402
+import spectrum  # noqa: E402
+
+DECK = ROOT / "benches" / "dcmean.sp"
+INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def flattened(path):
+    """A project file with its relative includes written in place."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line.strip())
+        if match and not match.group(1).strip("'\"").startswith("/"):
+            lines += flattened((path.parent / match.group(1).strip("'\"")).resolve())
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck(folder, vin):
+    """The bench deck at this corner: kit header, leaf cells, parents, bench."""
+    title, *body = DECK.read_text().splitlines()
+    lines = [title, ".include header.spice", ".include cells.spice"]
+    for line in body:
+        match = INCLUDE.match(line.strip())
+        if match:
+            lines += flattened((DECK.parent / match.group(1)).resolve())
+        elif re.match(r"^\.param\s+vin\s*=", line, re.IGNORECASE):
+            lines.append(f".param vin={vin}")
+        else:
+            lines.append(line)
+    path = folder / "run.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+parser = argparse.ArgumentParser()
+parser.add_argument("--params", help="parameter file in place of a characterisation")
+arguments = parser.parse_args()
+
+folder = simulate.run_folder()
+vin = float(os.environ.get("SIGNOFF_VIN", "0"))
+for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+    source = Path(os.environ[name])
+    target = folder / ("header.spice" if name == "SIGNOFF_HEADER" else "cells.spice")
+    if source.resolve() != target.resolve():
+        target.write_text(source.read_text())
+
+# ----------------------------------------------------------------------------
+# Transistors
+# ----------------------------------------------------------------------------
+run = deck(folder, vin)
+with open(folder / "run.log", "w") as log:
+    status = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+text = (folder / "run.log").read_text()
+if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+    sys.stdout.write(text[-3000:])
+    raise SystemExit(f"ngspice failed on {run}")
+for line in text.splitlines():
+    if line.startswith("tran_points"):
+        print(line.strip())
+
+post = subprocess.run([sys.executable, str(ROOT / "benches" / "dcmean_post.py")], capture_output=True, text=True)
+sys.stdout.write(post.stdout)
+if post.returncode != 0:
+    sys.stderr.write(post.stderr)
+    raise SystemExit("dcmean_post.py failed")
+
+# ----------------------------------------------------------------------------
+# Model from the same reset, noise off as in the transient
+# ----------------------------------------------------------------------------
+params = simulate.characterise(folder, arguments.params)
+model = simulate.tone(folder, params, 0.0, 1, "model", samples=128, dc=vin, skip=0, noise=0)
+transistors = spectrum.read_record(folder / "transistor.rec")
+if transistors.size != model.size:
+    raise SystemExit(f"{transistors.size} transistor outputs against {model.size} of the model")
+
+print(f"model_mean_y = {model.mean():.6f}")
+print(f"model_diff_pct = {abs(model.mean() - transistors.mean()) / bitstream.FULL_SCALE * 100:.4f}")
+ramp = bitstream.ramp_weighted_mean(model) - bitstream.ramp_weighted_mean(transistors)
+print(f"diag_ramp_diff_pct = {abs(ramp) / bitstream.FULL_SCALE * 100:.4f}")
+simulate.report_cpu()

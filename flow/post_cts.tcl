@@ -1,0 +1,11 @@
+# ==========================================================================
+# post_cts.tcl  port budgets from the built tree, then repair
+# ==========================================================================
+set ::clock_tree_built 1
+read_sdc $::env(CAL_SDC_FILE)
+
+estimate_parasitics -placement
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,3 @@
+plain  ota2 alone
+xdut vdd 0 inp inn outp outn ota2
+.end

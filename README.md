@@ -76,10 +76,13 @@ Rows of the specification that are not met or not built yet are listed in
 
 ## 2 Use
 
-On a fresh machine with ngspice, the SKY130 kit under `$PDK_ROOT` and
-`signoff` on the path, this runs the whole modulator at the typical corner
-on a bridge input of 0.35 of full scale and prints the 128-cycle mean
-(`mean_y`) and its error:
+The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Icarus
+Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`,
+`signoff`, and Python 3 with numpy, pytest, gdstk and matplotlib. This runs
+the whole modulator at the typical corner on a bridge input of 0.35 of full
+scale, prints the 128-cycle mean (`mean_y`), its error and the model's
+difference from it (`model_diff_pct`), and writes the model's spectrum of a
+-6 dBFS tone to `build/run/spectrum_m6dbfs.png`:
 
     make run VIN=0.35
 
@@ -100,12 +103,16 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file: clkgen, bias, ota1, trimdac, ota2, sumamp, comparator, ladder, and the parents int1, int2, summer, quantizer, modulator |
-| `benches/` | ngspice decks and their post scripts |
+| `benches/` | ngspice decks and their post scripts, and the command benches of the model, the calibration engine and the flow |
+| `model/` | real-number SystemVerilog model of the loop, its testbenches, and `characterise.py` with its short block decks, which writes the model's parameters at a corner and seed |
+| `rtl/` | calibration engine, synthesisable SystemVerilog |
+| `tb/` | self-checking Icarus bench of the engine around the model, and its reset test |
+| `flow/` | the PDK's stock OpenROAD flow (ORFS, sky130hd) for the engine, slow and fast corners with a 5% derate |
 | `layout/` | gdstk script that draws the ota1 core from its netlist (`make gds`) |
-| `tools/` | gm/ID tables, the measurements that the post scripts use, the CPU table of a sign-off run, and the layout picture (`make plots`, with KLayout's Python module) |
+| `tools/` | gm/ID tables, the measurements that the benches use (bitstream, trim, FFT and SNDR), the CPU table of a sign-off run, the datasheet plots and performance table, and the layout picture (`make plots`, with KLayout's Python module) |
 | `tests/` | pytest of the measurement code, its input cases and the planted faults |
 | `signoff/` | sign-off configurations (modulator, drawn ota1 core, crossings), the locked limits and the pending list |
-| `doc/` | design review table, failure log, verification record and the layout plot |
+| `doc/` | datasheet with its plots, design review table, failure log and verification record |
 
 Capacitors named `CW...` are estimated wire loads, not designed parts. In
 clkgen and the comparator they also stand for the drain diffusion that the
