@@ -260,3 +260,37 @@ The largest move is 1.75 uV, in the largest step. Before the chopper
 divider was rebuilt from two latches, the same test moved the untrimmed
 offset by 1014 uV, because the divider did not toggle in a transient with
 10 ns steps (see the design failure log, section 7).
+
+7 Model and calibration engine
+==============================
+
+The model rows run on `model/lodrift_model.sv`, a real-number model of the
+loop in Icarus. Each model bench (model_dr, model_sndr, calib) and the
+dcmean bench first run `model/characterise.py` at their own corner and
+seed. Its four short ngspice decks read the blocks as they are in the
+modulator's netlist, with the extracted ota1 core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Deck
+     - Blocks
+     - Parameters
+   * - caps
+     - int1's network with ota1, int2's network with ota2, held in phi2,
+       single-point AC runs
+     - each Cs1 unit and Cf1 of each side, each trim bit of each side,
+       Cs2, Cf2 and the summing-node parasitics
+   * - loops
+     - ota1, ota2 and sumamp each in its own network
+     - DC gain, unity-gain frequency of the gain at the pins, slew after
+       a 0.4 V step, offsets, and ota1's white density and the in-band
+       flicker of its devices outside the chopper (estimates from .noise)
+   * - quantizer
+     - the quantizer and the ladder with the phases held
+     - VREFP - VREFN, the four thresholds and each comparator's offset
+   * - offset
+     - int1 with clkgen, ladder and bias, code 16, input shorted
+     - VT and the untrimmed input-referred offset, read as the trim
+       benches read it

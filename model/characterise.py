@@ -166,24 +166,28 @@ def low_frequency_gain(columns, stem):
     return abs(gain)
 
 
-def unity_frequency(freqs, gain):
-    """Frequency at which the magnitude of an amplifier's gain first falls to one."""
-    magnitude = np.abs(gain)
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0 or below[0] == 0:
-        raise ValueError("the amplifier's gain does not cross one in the sweep")
-    last = below[0]
-    fraction = math.log(magnitude[last - 1]) / (math.log(magnitude[last - 1]) - math.log(magnitude[last]))
-    return math.exp(math.log(freqs[last - 1]) + fraction * (math.log(freqs[last]) - math.log(freqs[last - 1])))
+def gain_bandwidth(freqs, gain):
+    """Gain-bandwidth product of an amplifier from its -20 dB/decade stretch, Hz.
+
+    The median of |A| f is taken where |A| lies between 10 and 100, above
+    the dominant pole and below the second one.
+    """
+    magnitude = np.abs(np.asarray(gain))
+    freqs = np.asarray(freqs, dtype=float)
+    stretch = (magnitude >= 10) & (magnitude <= 100)
+    if np.count_nonzero(stretch) < 3:
+        raise ValueError("the amplifier's gain has no stretch between 10 and 100 in the sweep")
+    return float(np.median(magnitude[stretch] * freqs[stretch]))
 
 
 # The gain is read at the amplifier's pins inside its own closed network, so
-# the crossing carries the real load. The closed loop's -3 dB point is not
-# used, because int2's transfer has a capacitive floor near 0.8 above 50 MHz
-# and with some mismatch seeds never falls to half.
+# the product carries the real load. Neither the closed loop's -3 dB point
+# nor the unity crossing is used: int2's transfer has a capacitive floor
+# near 0.8 above 50 MHz, and the gain read at ota2's pins turns up again
+# above 40 MHz, so with some mismatch seeds neither crossing exists.
 def unity_gain_bandwidth(columns, stem):
     gain = columns[f"real(gain{stem})"] + 1j * columns[f"imag(gain{stem})"]
-    return unity_frequency(columns["frequency"], gain)
+    return gain_bandwidth(columns["frequency"], gain)
 
 
 def largest_slope(time, signal, start):

@@ -177,21 +177,27 @@ def one_pole(corner):
     return freqs, 1 / (1 + 1j * freqs / corner)
 
 
-@pytest.mark.parametrize("unity", [2.4e7, 1.5e8])
-def test_unity_crossing_of_one_pole_amplifier(unity):
-    freqs, transfer = one_pole(unity / 2000)
-    assert characterise.unity_frequency(freqs, -2000 * transfer) == pytest.approx(unity, rel=0.01)
+@pytest.mark.parametrize("product", [2.4e7, 8.3e7])
+def test_gain_bandwidth_of_one_pole_amplifier(product):
+    freqs, transfer = one_pole(product / 2000)
+    assert characterise.gain_bandwidth(freqs, -2000 * transfer) == pytest.approx(product, rel=0.01)
 
 
-def test_gain_of_half_the_size_halves_the_crossing():
+def test_gain_of_half_the_size_halves_the_product():
     freqs, transfer = one_pole(1e4)
-    assert characterise.unity_frequency(freqs, 1000 * transfer) == pytest.approx(1e7, rel=0.01)
+    assert characterise.gain_bandwidth(freqs, 1000 * transfer) == pytest.approx(1e7, rel=0.01)
 
 
-def test_no_unity_crossing_in_the_sweep_fails():
+def test_gain_that_turns_up_above_crossover_is_ignored():
+    freqs, transfer = one_pole(1e4)
+    gain = 4000 * transfer + 6 * (freqs > 4e7)
+    assert characterise.gain_bandwidth(freqs, gain) == pytest.approx(4e7, rel=0.01)
+
+
+def test_gain_without_a_falling_stretch_fails():
     freqs, transfer = one_pole(1e10)
     with pytest.raises(ValueError):
-        characterise.unity_frequency(freqs, 10 * transfer)
+        characterise.gain_bandwidth(freqs, 10 * transfer)
 
 
 def test_gain_from_complex_columns():
