@@ -99,16 +99,10 @@ def integrate(freqs, density, low, high):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    inside = inside_choppers(netlist.subckt_mosfets(ota1_netlist(folder), "ota1"))
-    spectra = read_raw(folder / "noise_spectra.raw")
-    loop = read_columns(folder / "noise_loop.dat")
-
+def device_densities(spectra, inside):
+    """Input-referred thermal, inside-chopper flicker and outside-chopper flicker densities of ota1."""
     freqs = spectra["frequency"]
     gain2 = (spectra["onoise_spectrum"] / spectra["inoise_spectrum"]) ** 2
-
-    # input-referred power densities of ota1's devices
     thermal = np.zeros_like(freqs)
     flicker_inside = np.zeros_like(freqs)
     flicker_outside = np.zeros_like(freqs)
@@ -129,6 +123,17 @@ def main():
     missing = inside - found
     if missing:
         raise ValueError(f"no noise of {', '.join(sorted(missing))} in the .noise spectra of xota")
+    return thermal, flicker_inside, flicker_outside
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    inside = inside_choppers(netlist.subckt_mosfets(ota1_netlist(folder), "ota1"))
+    spectra = read_raw(folder / "noise_spectra.raw")
+    loop = read_columns(folder / "noise_loop.dat")
+
+    freqs = spectra["frequency"]
+    thermal, flicker_inside, flicker_outside = device_densities(spectra, inside)
 
     # closed-loop bandwidth, where the power transfer falls to one half
     # The gate capacitance couples the test source straight to the summing

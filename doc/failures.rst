@@ -701,3 +701,16 @@ at a time.
      - The fault is aimed at the SNDR row, which reads 37.8 dB with it and
        90.2 dB without it at tt.
      - model_dr and model_sndr at tt on a patched copy
+   * - The CI run of commit 58897f8 ended in an error: the calib run of
+       ss_cold seed 14 stopped in its characterisation, so
+       offset_trimmed_mc had 19 values of 20.
+     - ota2's bandwidth was first read from the closed int2 loop's -3 dB
+       point, which has a capacitive floor near 0.8 above 50 MHz, and
+       then from the unity crossing of ota2's gain read at its pins,
+       which turns up again above 40 MHz. With this seed the gain fell
+       only to 1.09 before turning up.
+     - The bandwidth is the gain-bandwidth product, the median of
+       |A| f where |A| lies between 10 and 100 (82 to 83 MHz for ota2 and
+       24.3 to 24.5 MHz for ota1 with seeds 13 and 14). The 20 seeds then
+       gave 0 to 144.96 uV.
+     - CI of 58897f8, calib at ss_cold, 20 seeds, on commit 6c038c9

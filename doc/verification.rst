@@ -27,42 +27,53 @@ the run logs of the sign-off. A run is one ngspice process on one thread,
 so its elapsed time is its CPU time when each job has a core of its own.
 
 The table below is made by `python3 tools/cpu_table.py
-build/signoff/lodrift/spec` after the CI run named under it.
+build/signoff/lodrift/spec` after the CI run named under it. A command
+bench prints cpu_s, the CPU time of all its processes (the block
+characterisation, ngspice, Icarus), which the table takes in place of the
+ngspice figure.
 
-CI run of commit 52dc766 on a fresh clone (all four corners, 96 runs of
-the modulator's configuration, eight runs at a time on eight cores). Its
-spec group took 4114 s. The whole CI run took 26,631 s of user CPU time
-(444 CPU-minutes) and 93 minutes on eight cores, against the budget of 150
-CPU-minutes, so ci_time stays pending. The
-dcmean runs use 85% of the spec group: 608 to 634 s a run at tt, 503 to
-646 s at ss_hot and ss_cold, and 2534 to 2767 s at ff_cold, where each
-time point needs about three times the Newton iterations (design failure
-log, section 8). The trim sweep at ff_cold has the same excess, 1399 s
-against 146 to 166 s at the other corners.
+CI run of commit 58897f8 on a fresh clone with an empty HOME (all four
+corners, 166 runs of the modulator's configuration, eight at a time on
+eight cores). Its spec group took 4691 s and ended in an error on one of
+the 24 calib runs (design failure log, section 10), so `make check` stopped
+before the faults' verdict was printed and the ota1 configuration was not
+run. The runs below add up to 26,632 s (444 CPU-minutes) against the
+budget of 200 CPU-minutes with the whole specification, so ci_time stays
+pending. The dcmean runs still use 79%: 512 to 871 s a run at tt, ss_cold
+and ss_hot, and 2378 to 3133 s at ff_cold, where each time point needs
+about three times the Newton iterations (section 10 of the failure log
+traces this to the clock drivers' nfets). The model benches add 1728 s,
+the logic benches 143 s.
 
 .. code-block:: text
 
    =============  ====  =========  ===============
    Bench          Runs  Total (s)  Largest run (s)
    =============  ====  =========  ===============
-   cmp_threshold  4     275        78
-   dcmean         20    20952      2767
-   noise_ota1     4     14         5
-   offset_ota2    20    6          0
-   phases         4     51         14
-   settle         4     214        69
-   stab_ota1      4     182        82
-   stab_ota2      4     87         29
-   stab_sum       4     294        85
+   cal_flow       1     139        139
+   cal_rtl        1     4          4
+   calib          24    534        64
+   cmp_threshold  4     279        94
+   dcmean         20    20963      3133
+   model_dr       4     106        57
+   model_sndr     40    1088       59
+   noise_ota1     4     12         4
+   offset_ota2    20    9          1
+   phases         4     53         14
+   settle         4     194        58
+   stab_ota1      4     168        84
+   stab_ota2      4     76         28
+   stab_sum       4     321        93
    switch         4     1          0
-   trim_reach     20    791        54
-   trimdac        4     1865       1399
-   all            96    24731
+   trim_reach     20    1092       71
+   trimdac        4     1594       1137
+   all            166   26632
    =============  ====  =========  ===============
 
-Against the CI run of commit 262fa93, cmp_threshold fell from 597 to 275 s
-and the dcmean runs at tt from 830 to 1040 s to about 620 s each, while
-the dcmean runs at ff_cold stay the largest single cost.
+The calib run of ss_cold seed 14 gave no time, because it stopped in its
+characterisation. The model benches take 15 to 24 s a run at tt, ss_cold
+and ss_hot, and 51 to 65 s at ff_cold, where the characterisation's int1
+transient has the same excess as the whole-modulator run.
 
 3 Whole-modulator run
 =====================
@@ -294,3 +305,49 @@ modulator's netlist, with the extracted ota1 core.
      - int1 with clkgen, ladder and bias, code 16, input shorted
      - VT and the untrimmed input-referred offset, read as the trim
        benches read it
+
+The model follows section 2 of the plan with each integrator's finite gain
+and its settling in phi2 (slewing, then one pole at beta times the
+gain-bandwidth product), kT/C noise of Cs1 and Cs2 at the corner's
+temperature, ota1's white noise over the closed phi2 loop, the in-band
+flicker of ota1's devices outside the chopper, the chopped ota1 offset as
+an alternating charge that leaves an fs/2 ripple on x1, the offsets of
+ota2, sumamp and each comparator, the four DAC units of each side, the 32
+trim levels and the untrimmed offset. Noise figures are estimates from
+.noise and kT/C.
+
+The figures below come from the CI run of commit 58897f8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Result
+   * - Dynamic range (model_dr)
+     - 95.49 to 97.18 dB over the four corners
+   * - SNDR at -6 dBFS (model_sndr, ten seeds a corner)
+     - 84.08 to 91.10 dB, worst at ss_hot seed 10
+   * - Trimmed offset (calib)
+     - 53.41 to 91.55 uV over the four corners, 684 cycles to CAL_DONE
+   * - Trimmed offset, 20 seeds at ss_cold
+     - 19 seeds measured in that run. One stopped in its
+       characterisation. After the fix of commit 6c038c9, `signoff sim`
+       of the 20 seeds gave 0 to 144.96 uV, codes 15 to 17.
+   * - Model against transistors (dcmean, model_diff_pct)
+     - 0 %FS in 10 of 12 runs and 0.39 %FS (one output level in 128) in
+       two, worst at ss_hot and +0.5 FS
+   * - Logic bench, reset test
+     - 0 failures over 22 cases and 4 noise seeds, 684 cycles, 0 unknown
+       output bits
+   * - Flow (slow and fast, 5% derate)
+     - setup slack 97.75 ns, hold slack 0.103 ns, 0 routing violations
+
+The model runs a cycle in about 30 us of CPU (2.0 s for 65,792 cycles in
+Icarus). A whole-modulator transient at tt runs about 165 cycles in 560 to
+870 s under CI load, 3.4 to 5.3 s a cycle, so the model is about 1e5 times
+faster a simulated cycle.
+
+The calib runs also calibrate with ota2's offset set to +3 and -3 mV, three
+times its sigma budget (design review, R1). Over the 20 seeds at ss_cold
+the trimmed offset then stayed within 198.36 and 213.62 uV.

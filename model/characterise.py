@@ -205,24 +205,7 @@ def ota1_noise(folder, cells_text):
     inside = noise.inside_choppers(netlist.subckt_mosfets(cells_text, "ota1"))
     spectra = noise.read_raw(folder / "loops_noise.raw")
     freqs = spectra["frequency"]
-    gain2 = (spectra["onoise_spectrum"] / spectra["inoise_spectrum"]) ** 2
-    thermal = np.zeros_like(freqs)
-    flicker_outside = np.zeros_like(freqs)
-    found = set()
-    for name, density in spectra.items():
-        match = noise.DEVICE.match(name)
-        if not match:
-            continue
-        device, part = match.groups()
-        found.add(device)
-        power = density ** 2 / gain2
-        if part != "1overf":
-            thermal += power
-        elif device not in inside:
-            flicker_outside += power
-    missing = inside - found
-    if missing:
-        raise ValueError(f"no noise of {', '.join(sorted(missing))} in the .noise spectra of xota")
+    thermal, _, flicker_outside = noise.device_densities(spectra, inside)
     white = noise.log_interp(noise.WHITE_AT, freqs, thermal)
     flicker = noise.integrate(freqs, flicker_outside, noise.LOWEST, noise.BAND)
     if not (white > 0 and flicker > 0):

@@ -1,6 +1,7 @@
 # ==========================================================================
 # simulate.py  characterise, compile and run the loop model
 # ==========================================================================
+import argparse
 import os
 import resource
 import shutil
@@ -73,6 +74,17 @@ def tone(folder, params, amplitude, seed, name, samples=RECORD, dc=0.0, trim=16,
         frequency=f"{TONE_BIN * spectrum.FS / samples:.9g}", dc=f"{dc:.9g}", samples=samples,
         trim=trim, skip=skip, noise=noise, out=record)
     return spectrum.read_record(record)
+
+
+def tone_bench(level_dbfs, name):
+    """SNDR (dB) and tone level (dBFS) of a 1 kHz tone at level_dbfs, from a bench's command line."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", help="parameter file in place of a characterisation")
+    arguments = parser.parse_args()
+    folder = run_folder()
+    params = characterise(folder, arguments.params)
+    levels = tone(folder, params, dbfs_amplitude(level_dbfs), noise_seed(), name)
+    return spectrum.sndr(levels, TONE_BIN)
 
 
 def report_cpu():

@@ -27,8 +27,11 @@ hand-written SPICE on the kit's devices, sized from gm/ID tables that
 ## 1 Results
 
 The table below gives the worst figure over the four corners (tt, ss_cold,
-ss_hot, ff_cold) of each row that is built. Every figure comes from the CI
-run of commit 52dc766 (signoff 1.6c). The drawn ota1 core is simulated as
+ss_hot, ff_cold) of each row. The model rows and the rows of the
+calibration engine come from the CI run of commit 58897f8, which ended in
+an error on one seed of offset_trimmed_mc (see below), and the other rows
+from the CI run of commit 52dc766 (signoff 1.6c), whose transistor figures
+the later run repeated. The drawn ota1 core is simulated as
 extracted from its layout with capacitance only, in every bench that holds
 it (settle, stab_ota1, noise_ota1, trimdac, trim_reach, dcmean). Every other
 block is schematic with junction areas and estimated wire loads. The
@@ -37,6 +40,15 @@ dc_mean_offlevel down.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
+| dr (model, -60 dBFS tone plus 60 dB) | at least 86 dB (92 stretch) | 95.49 dB | tt | model |
+| sndr (model, -6 dBFS, ten seeds a corner) | at least 72 dB (80 stretch) | 84.08 dB | ss_hot, seed 10 | model |
+| offset_trimmed (model with the engine) | at most 300 uV | 91.55 uV | ss_cold | model |
+| offset_trimmed_mc (20 seeds, ss_cold) | at most 300 uV | 144.96 uV | seed 5 | model, targeted run of 6c038c9 |
+| cal_cycles | at most 700 cycles | 684 cycles | every corner | model |
+| model_agreement (+0.5 and +0.35 FS) | at most 1 %FS | 0.39 %FS | ss_hot, +0.5 FS | model against transistors |
+| logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | Icarus | RTL |
+| logic setup and hold slack (slow and fast, 5% derate) | at least 0 ns | 97.75 ns, 0.103 ns | flow | routed |
+| logic_route | 0 violations | 0 | flow | routed |
 | settling (full DAC step to 0.05%) | at most 400 ns | 213 ns | ss_hot | extracted |
 | trim_monotonic (smallest step) | at least 0 uV | 238.0 uV | ff_cold | extracted |
 | trim_span (each side of zero) | at least 3.5 mV | 3.887 mV | ff_cold | extracted |
@@ -71,7 +83,15 @@ Supply power is that of the IP's VDD pin. The bridge has its own
 excitation source and draws a further 0.65 mW at 1.8 V. Noise figures are
 estimates from .noise, because ngspice has no periodic noise analysis.
 
-Rows of the specification that are not met or not built yet are listed in
+In the CI run of commit 58897f8 one of the twenty seeds of
+offset_trimmed_mc gave no value, because the characterisation read ota2's
+bandwidth from a gain crossing that this seed's sweep did not have. Commit
+6c038c9 reads the gain-bandwidth product instead, and `signoff sim` of the
+calib bench over the same twenty seeds gave the figure in the table. The
+whole CI was not run again on that commit. The datasheet is
+`doc/datasheet.rst`.
+
+Rows of the specification that are not met are listed in
 `signoff/pending`, which CI prints.
 
 ## 2 Use
