@@ -35,11 +35,14 @@ ngspice figure.
 CI run of commit 58897f8 on a fresh clone with an empty HOME (all four
 corners, 166 runs of the modulator's configuration, eight at a time on
 eight cores). Its spec group took 4691 s and ended in an error on one of
-the 24 calib runs (design failure log, section 10), so `make check` stopped
-before the faults' verdict was printed and the ota1 configuration was not
-run. The runs below add up to 26,632 s (444 CPU-minutes) against the
-budget of 200 CPU-minutes with the whole specification, so ci_time stays
-pending. The dcmean runs still use 79%: 512 to 871 s a run at tt, ss_cold
+the 24 calib runs (design failure log, section 10). The three planted
+faults (trim polarity, the short Cs1 unit, the inverted decision) were each
+caught, in 1732 s. The modulator's verdict was SIGNOFF FAIL for that error
+alone, so `make check` stopped before the ota1 configuration, which last
+passed in the CI run of commit 52dc766 and has not changed since. The whole
+run took 30,551 s of user CPU (509 CPU-minutes) and 110 minutes on eight
+cores. The runs below add up to 26,632 s against the budget of 200
+CPU-minutes with the whole specification, so ci_time stays pending. The dcmean runs still use 79%: 512 to 871 s a run at tt, ss_cold
 and ss_hot, and 2378 to 3133 s at ff_cold, where each time point needs
 about three times the Newton iterations (section 10 of the failure log
 traces this to the clock drivers' nfets). The model benches add 1728 s,
