@@ -17,7 +17,6 @@ import spectrum  # noqa: E402
 
 DECK = ROOT / "benches" / "dcmean.sp"
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def flattened(path):

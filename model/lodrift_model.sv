@@ -186,6 +186,7 @@ module lodrift_model (
   // ------------------------------------------------------------------------
   always @(negedge clk) begin : cycle
     integer index;
+    logic [3:0] decision;
     real charge, target1, target2, offset;
 
     if (rst_int) begin
@@ -197,17 +198,18 @@ module lodrift_model (
     u = cal_short ? 0.0 : vin;
     w = gain_summer * (SUM_U * u + SUM_X1 * x1 + SUM_X2 * x2) + vos_sum / BETA_SUM;
     for (index = 0; index < 4; index++)
-      d[index] <= (w > threshold[index] + vos_cmp[index]);
+      decision[index] = (w > threshold[index] + vos_cmp[index]);
+    d <= decision;
     y = 0.0;
     for (index = 0; index < 4; index++)
-      y += (w > threshold[index] + vos_cmp[index]) ? vref / 4.0 : -vref / 4.0;
+      y += decision[index] ? vref / 4.0 : -vref / 4.0;
 
     // phi2: DAC units by D, trim and offsets, chopped ota1 offset
     if (!rst_int) begin
       offset = offset_untrimmed + offset_extra + trim_level[trim];
       charge = a1 * (u + offset + chop * vos_ota1 + sigma1 * gaussian());
       for (index = 0; index < 4; index++)
-        charge -= unit_weight[index] * ((w > threshold[index] + vos_cmp[index]) ? vref : -vref);
+        charge -= unit_weight[index] * (decision[index] ? vref : -vref);
       target2 = hold2 * x2 + gain2 * a2 * (x1 + vos_ota2 + sigma2 * gaussian());
       target1 = hold1 * x1 + gain1 * charge;
       x2 = x2 + settled(target2 - x2, tau2, slew_ota2);
