@@ -2,6 +2,7 @@
 # dcmean.py  whole modulator on transistors against the model
 # ==========================================================================
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -16,6 +17,7 @@ import simulate  # noqa: E402
 import spectrum  # noqa: E402
 
 DECK = ROOT / "benches" / "dcmean.sp"
+STROBE = ROOT / "benches" / "dcmean_strobe.sp"
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
 
 
@@ -31,7 +33,7 @@ def flattened(path):
     return lines
 
 
-def deck(folder, vin):
+def deck(folder, vin, tlat):
     """The bench deck at this corner: kit header, leaf cells, parents, bench."""
     title, *body = DECK.read_text().splitlines()
     lines = [title, ".include header.spice", ".include cells.spice"]
@@ -41,11 +43,37 @@ def deck(folder, vin):
             lines += flattened((DECK.parent / match.group(1)).resolve())
         elif re.match(r"^\.param\s+vin\s*=", line, re.IGNORECASE):
             lines.append(f".param vin={vin}")
+        elif re.match(r"^\.param\s+tlat\s*=", line, re.IGNORECASE):
+            lines.append(f".param tlat={tlat:.3f}n")
         else:
             lines.append(line)
     path = folder / "run.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def ngspice(folder, name):
+    """Log of one batch run, which must end without an error."""
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        sys.stdout.write(text[-3000:])
+        raise SystemExit(f"ngspice failed on {name}.sp")
+    return text
+
+
+def strobe_delay(folder):
+    """LAT rise after the falling clock edge (ns), from clkgen alone at this corner."""
+    title, *body = STROBE.read_text().splitlines()
+    (folder / "strobe.sp").write_text("\n".join([title, ".include header.spice", ".include cells.spice", *body]) + "\n")
+    match = re.search(r"^lat_after_ns\s*=\s*(\S+)\s*$", ngspice(folder, "strobe"), re.MULTILINE)
+    delay = float(match.group(1)) if match else math.nan
+    if not 2 < delay < 40:
+        raise SystemExit(f"no LAT rise read from the clkgen run: {match.group(1) if match else 'missing'}")
+    return delay
 
 
 parser = argparse.ArgumentParser()
@@ -63,13 +91,10 @@ for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
 # ----------------------------------------------------------------------------
 # Transistors
 # ----------------------------------------------------------------------------
-run = deck(folder, vin)
-with open(folder / "run.log", "w") as log:
-    status = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-text = (folder / "run.log").read_text()
-if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-    sys.stdout.write(text[-3000:])
-    raise SystemExit(f"ngspice failed on {run}")
+tlat = strobe_delay(folder)
+print(f"diag_lat_after_ns = {tlat:.3f}")
+deck(folder, vin, tlat)
+text = ngspice(folder, "run")
 for line in text.splitlines():
     if line.startswith("tran_points"):
         print(line.strip())

@@ -55,18 +55,29 @@ vrst rst 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease + 2n} 0
 + {treset} 0 {treset + 2n} {vdd} {treset + tclk} {vdd} {treset + tclk + 2n} 0)
 
 * --------------------------------------------------------------------------
-* Time-step breakpoints through each latch strobe
+* Time-step breakpoints through each latch decision
 * --------------------------------------------------------------------------
-* The strobe comes from clkgen, so it is no breakpoint of its own, and with
-* nanosecond steps the solver stepped across it and settled the latches on
-* the wrong side. This source drives nothing. Its corners hold the step near
-* 0.5 ns from 5 to 15 ns after each falling clock edge, around LAT rising
-* 5.7 ns (ff_cold) to 13.3 ns (ss_cold) after it, while the latch decides.
-.param tw = {tramp + tclk / 2 + 5n}
-vbrk brk 0 pwl(0 0 {tw} 0
-+ {tw + 0.5n} 0 {tw + 1n} 0 {tw + 1.5n} 0 {tw + 2n} 0 {tw + 2.5n} 0 {tw + 3n} 0 {tw + 3.5n} 0 {tw + 4n} 0 {tw + 4.5n} 0 {tw + 5n} 0
-+ {tw + 5.5n} 0 {tw + 6n} 0 {tw + 6.5n} 0 {tw + 7n} 0 {tw + 7.5n} 0 {tw + 8n} 0 {tw + 8.5n} 0 {tw + 9n} 0 {tw + 9.5n} 0 {tw + 10n} 0
-+ {tw + tclk} 0) r={tw}
+* The strobe comes from clkgen, so it is no breakpoint of its own. Steps of
+* 0.5 ns across the latch's regeneration still settled some latches on the
+* wrong side, steps of a nanosecond settled most of them so, and steps of
+* 2 to 3 ns through clkgen's delay chain moved LAT by 2 ns. This source
+* drives nothing. Its corners follow the chain from 2 ns after the falling
+* clock edge in eight steps that scale with its delay, hold the step at
+* 0.1 ns from 0.6 ns before LAT rises to 1.4 ns after, and release it by
+* 3 ns after. LAT rises 7.4 ns (ff_cold) to 15.8 ns (ss_cold) after the
+* edge, so dcmean.py sets tlat from a short clkgen run at the bench's
+* corner.
+.param tlat  = 9.6n
+.param tedge = {tramp + tclk / 2}
+.param tpre  = {(tlat - 3n) / 8}
+vbrk brk 0 pwl(0 0 {tedge + 2n} 0
++ {tedge + 2n + tpre} 0 {tedge + 2n + 2 * tpre} 0 {tedge + 2n + 3 * tpre} 0 {tedge + 2n + 4 * tpre} 0
++ {tedge + 2n + 5 * tpre} 0 {tedge + 2n + 6 * tpre} 0 {tedge + 2n + 7 * tpre} 0 {tedge + tlat - 1n} 0
++ {tedge + tlat - 0.6n} 0 {tedge + tlat - 0.5n} 0 {tedge + tlat - 0.4n} 0 {tedge + tlat - 0.3n} 0 {tedge + tlat - 0.2n} 0 {tedge + tlat - 0.1n} 0 {tedge + tlat} 0
++ {tedge + tlat + 0.1n} 0 {tedge + tlat + 0.2n} 0 {tedge + tlat + 0.3n} 0 {tedge + tlat + 0.4n} 0 {tedge + tlat + 0.5n} 0 {tedge + tlat + 0.6n} 0 {tedge + tlat + 0.7n} 0
++ {tedge + tlat + 0.8n} 0 {tedge + tlat + 0.9n} 0 {tedge + tlat + 1n} 0 {tedge + tlat + 1.1n} 0 {tedge + tlat + 1.2n} 0 {tedge + tlat + 1.3n} 0 {tedge + tlat + 1.4n} 0
++ {tedge + tlat + 2n} 0 {tedge + tlat + 3n} 0
++ {tedge + 2n + tclk} 0) r={tedge + 2n}
 rbrk brk 0 1k
 
 xdut vdd 0 clk ibias vrefp vrefn inp inn trim0 trim1 trim2 trim3 trim4 rst cal d0 d1 d2 d3 modulator
@@ -78,18 +89,20 @@ cd2 d2 0 5f
 cd3 d3 0 5f
 
 * KLU solves this netlist 1.4 times faster than Sparse. Between the strobe
-* windows the local error control sets the pace, up to 20 ns. The relaxed
+* windows the local error control sets the pace, up to 50 ns. The relaxed
 * truncation error (trtol = 20) holds every figure, since the set-reset
 * latches are open only in the short strobe STB and no later step can swap
-* a held decision.
-.option klu trtol=20
+* a held decision. The trapezoidal rule needs about a quarter fewer
+* Newton iterations than gear with this window, since it rejects few
+* steps.
+.option klu trtol=20 method=trap
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm) v(xdut.lat) v(xdut.xq.xc0.dp) v(xdut.xq.xc0.dn) v(xdut.xq.xc1.dp) v(xdut.xq.xc1.dn) v(xdut.xq.xc2.dp) v(xdut.xq.xc2.dn) v(xdut.xq.xc3.dp) v(xdut.xq.xc3.dn)
 * 2 us ramp, 32 start-up cycles, the reset cycle and 128 cycles, ending in phi2
-tran 20n 159.72u
+tran 50n 159.72u
 let tran_points = length(time)
 echo "tran_points = $&tran_points"
 wrdata dcmean.dat v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm) v(xdut.lat) v(xdut.xq.xc0.dp) v(xdut.xq.xc0.dn) v(xdut.xq.xc1.dp) v(xdut.xq.xc1.dn) v(xdut.xq.xc2.dp) v(xdut.xq.xc2.dn) v(xdut.xq.xc3.dp) v(xdut.xq.xc3.dn)

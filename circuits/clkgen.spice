@@ -102,22 +102,37 @@ XBCB  VDD VSS chbd CHB  clkdrv4
 * Clock drivers
 * --------------------------------------------------------------------------
 * Two plain inverters stand in for buf_8 and buf_4, which cost 22 and 10
-* devices in every whole-modulator time point. The nfets have the summed
-* width of the cell's fingers. The plain pfets are stronger than the
-* cells' hvt ones, so the output pfets are narrower and keep the cells'
-* rise times, on which the non-overlap at ff_cold depends.
+* devices in every whole-modulator time point. The nfets keep the cells'
+* 0.65 um fingers as separate devices. Drawn as one wide device, they fall
+* in the kit's model bin for 1 to 7 um at 0.15 um, which needs about twice
+* the Newton iterations at each clock edge at ff and -40 C. The plain pfets
+* are stronger than the cells' hvt ones, so the output pfets are narrower
+* and keep the cells' rise times, on which the non-overlap at ff_cold
+* depends.
 
 .subckt clkdrv8 VDD VSS IN OUT
-XN1 mid IN  VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 nf=1 ad=0.57 as=0.57 pd=4.48  ps=4.48    $ three 0.65 um fingers of buf_8
+XN10 mid IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88   $ three fingers of buf_8
+XN11 mid IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XN12 mid IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XP1 mid IN  VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58    $ three 1 um fingers
-XN2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=5.2  l=0.15 nf=1 ad=1.51 as=1.51 pd=10.98 ps=10.98   $ eight 0.65 um fingers, falls in 1.4 ns into 2 pF at tt
+XN20 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88   $ eight fingers, fall in 1.4 ns into 2 pF at tt
+XN21 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XN22 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XN23 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XN24 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XN25 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XN26 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XN27 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XP2 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=5.5  l=0.15 nf=1 ad=1.6  as=1.6  pd=11.58 ps=11.58   $ rises in about 4 ns, as the cell's 8 um of hvt
 .ends clkdrv8
 
 .subckt clkdrv4 VDD VSS IN OUT
-XN1 mid IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88  ps=1.88    $ input stage of buf_4, light on the RC nodes
+XN10 mid IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88   $ input stage of buf_4, light on the RC nodes
 XP1 mid IN  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XN2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=2.6  l=0.15 nf=1 ad=0.75 as=0.75 pd=5.78  ps=5.78    $ four 0.65 um fingers
+XN20 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88   $ four fingers of buf_4
+XN21 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XN22 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XN23 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XP2 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58    $ rise time of the cell's 4 um of hvt
 .ends clkdrv4
 

@@ -195,9 +195,14 @@ second reading of the plan as revised after them.
      - CI cannot land on a small machine
      - Integration method and strobe window judged again once the reset
        pins the start. The set-reset latches behind the comparators are
-       opened only by a short strobe, after which trtol = 20, a strobe
-       window of 5 to 15 ns and steps up to 20 ns hold every figure.
-       ci_time stays pending at its measured figure while it is missed.
+       opened only by a short strobe, after which trtol = 20 holds every
+       figure. The trapezoidal method and steps up to 50 ns are used with
+       breakpoints that follow clkgen's delay chain and hold 0.1 ns steps
+       through each latch decision, placed at the corner's LAT from a
+       short clkgen run. The clock drivers' nfets are drawn as 0.65 um
+       fingers, out of the kit's model bin that needs three times the
+       Newton steps at ff_cold. ci_time stays pending at its measured
+       figure while it is missed.
      - CPU table in the verification document, and diag_strobe_errors of
        dcmean, which checks each latch decision against its preamplifier
        outputs at the strobe

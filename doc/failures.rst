@@ -493,6 +493,99 @@ machine and differ from a quiet machine by up to 1.7 times, so the
 accepted points and Newton iterations are the figures to compare. The
 run stays above its 300 s, and ci_time stays pending.
 
+The CI run of the model revision (commit 0707dbe and the commits before it)
+did not finish within the 120 minutes of CI, so the run was taken up
+again. The rows below are dcmean runs at tt and 0.35 FS unless the row
+says otherwise, eight runs sharing the eight cores, against the deck of
+that revision (208,549 iterations, 36,861 accepted points, 8,329 rejected,
+605 s at 0 FS, strobe errors 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 12 32
+
+   * - Change
+     - CPU (s)
+     - Iterations
+     - Error (%FS)
+     - Verdict
+   * - clkgen alone at ff_cold with the drivers' nfets as separate 0.65 um
+       fingers at 0.15 um (the cells' own fingers)
+     - 25 s for 20 us
+     - 26,167
+     - n/a
+     - kept. 49,682 iterations with one wide device per stage, and 47,367
+       with the 5.2 um device split in two of 2.6 um. The kit bins
+       nfet_01v8 by width, and the 1 to 3 um bin at 0.15 um is the one
+       that needs the extra Newton steps at ff and -40 C, while the
+       0.55 to 1 um bin of the standard cells does not. nf does not move
+       a device to another bin, and nf = 8 on 5.2 um stops ngspice with
+       negative mobility.
+   * - Window 0.5 ns every 1 ns
+     - 887
+     - 195,651
+     - 0
+     - strobe errors 6 against 1. Not kept.
+   * - No window
+     - 831
+     - 181,612
+     - 52.3
+     - Not kept. The window costs only 13% of the iterations.
+   * - Trapezoidal method with the old window
+     - 719
+     - 135,655
+     - 0
+     - 532 rejected points against 8,329. Strobe errors 9.
+   * - Trapezoidal method, window cut to 8.5 to 14 ns after the falling
+       edge, steps up to 50 ns
+     - 543
+     - 109,991
+     - 0
+     - strobe errors 3 at 0 FS
+   * - The above with tlat, the window at 1 ns before to 4 ns after LAT as
+       a clkgen run at the corner places it, and the drivers' fingers
+     - 353 to 444
+     - n/a
+     - 0 to 0.39
+     - at ss_hot the loop lost its decisions (126 to 167 strobe errors,
+       x2 at 1.44 V, start-up 135 and 161 cycles), and strobe errors 59
+       to 83 at tt. In the whole run LAT rose 10.7 ns after the falling
+       edge at ss_hot against 12.8 ns from the clkgen run, because steps
+       of 2 to 3.5 ns through clkgen's delay chain moved it. The old
+       window from 5 ns had kept the chain in small steps at every corner
+       but ss_cold, where LAT rises at 15.4 ns, past its end. Not kept.
+   * - The same deck at ss_hot and 0.5 FS with the old window, with and
+       without the trapezoidal method
+     - 630
+     - 118,206
+     - 0
+     - with the old window the run was clean (start-up 14, strobe errors
+       5), so the window's place was at fault and not the method
+   * - Eight steps through the delay chain from 2 ns after the edge to
+       1 ns before LAT, then 0.5 ns to 3 ns after LAT, trapezoidal, steps
+       up to 50 ns
+     - 389 to 468
+     - 109,759 to 132,933
+     - 0 to 0.39
+     - LAT now lay in the window at every corner, crossed in steps of
+       0.15 to 0.22 ns. Strobe errors 2 to 4 at ss_cold and ss_hot, but
+       11 to 20 at tt and 9 to 17 at ff_cold (256,000 iterations, 751 to
+       792 s). With gear the same window gave 0 errors and 197,830
+       iterations, with gear and trtol = 40 6 errors and 136,150. xmu of
+       0.4, 0.3 and 0.2 gave 3, 23 and 11. Not kept.
+   * - The above with 0.1 ns steps from 0.6 ns before LAT to 1.4 ns after
+     - 520
+     - 148,009
+     - 0.23
+     - strobe errors 2. Kept.
+   * - The kept deck at every corner, 0.35 and 0.5 FS
+     - 480 to 538, 832 and 877 at ff_cold
+     - 138,705 to 161,917, 278,939 and 280,545 at ff_cold
+     - 0 to 0.39
+     - strobe errors 0 to 6, start-up 14 to 16 cycles, model_diff_pct 0
+       to 0.39. At ff_cold the run needs 3.4 times fewer iterations than
+       before (280,545 against 950,093).
+
 The two hazards below were open until the strobe was split (section 9). The deck as it was also swaps at
 ss_cold, 32 to 47 ns after the falling clock edge and past its window, with
 one non-thermometer code inside the 128-cycle window. And at tt the
@@ -645,8 +738,11 @@ at a time.
        disagreed with their preamplifier against 2. At ff_cold startup
        read 31 cycles with 12 such decisions. The change was withdrawn.
        Only the drivers of P1, P1B, P2, P2B (6,960 iterations) or only
-       the others (8,316) do not reach the gain. The characterisation
-       stays at about 53 s at ff_cold, recorded under ci_time.
+       the others (8,316) do not reach the gain. The drivers' nfets were
+       later drawn as separate 0.65 um fingers, which leaves the slow
+       model bin with no change of length (section 8), and the
+       characterisation then took about 34 s at ff_cold with the machine
+       fully loaded.
      - clkgen over 3.5 us at tt and ff_cold; phases at tt, ss_cold,
        ff_cold and the four crossings; dcmean at tt, ss_cold, ss_hot
        (0.35 and 0.5 FS) and ff_cold (0.5 FS) with each driver

@@ -211,8 +211,8 @@ the specification's and the project's, read at each crossing.
    switch_settling    tau    47.35        70.32        69.93           53.84
 
 Every row holds at every crossing. LAT rises 7.3 to 10.7 ns after phi1
-falls at the crossings, inside the strobe window of the whole-modulator
-run, and STB lasts 3.6 to 4.8 ns. The trim sweep is monotonic at both slow,
+falls at the crossings, and the whole-modulator run places its strobe
+window at each corner from a clkgen run of its own. STB lasts 3.6 to 4.8 ns. The trim sweep is monotonic at both slow,
 cold crossings since the chopper divider was rebuilt (design failure log,
 section 9). Before, it read steps of -870 and -377 uV there. The mismatch
 benches run their seeds at ss_cold only, so they give no crossing figure.
