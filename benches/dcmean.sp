@@ -100,12 +100,12 @@ cd3 d3 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm) v(xdut.lat) v(xdut.xq.xc0.dp) v(xdut.xq.xc0.dn) v(xdut.xq.xc1.dp) v(xdut.xq.xc1.dn) v(xdut.xq.xc2.dp) v(xdut.xq.xc2.dn) v(xdut.xq.xc3.dp) v(xdut.xq.xc3.dn)
+save v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm) v(xdut.lat) v(xdut.cha) v(xdut.xq.xc0.dp) v(xdut.xq.xc0.dn) v(xdut.xq.xc1.dp) v(xdut.xq.xc1.dn) v(xdut.xq.xc2.dp) v(xdut.xq.xc2.dn) v(xdut.xq.xc3.dp) v(xdut.xq.xc3.dn)
 * 2 us ramp, 32 start-up cycles, the reset cycle and 128 cycles, ending in phi2
 tran 50n 159.72u
 let tran_points = length(time)
 echo "tran_points = $&tran_points"
-wrdata dcmean.dat v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm) v(xdut.lat) v(xdut.xq.xc0.dp) v(xdut.xq.xc0.dn) v(xdut.xq.xc1.dp) v(xdut.xq.xc1.dn) v(xdut.xq.xc2.dp) v(xdut.xq.xc2.dn) v(xdut.xq.xc3.dp) v(xdut.xq.xc3.dn)
+wrdata dcmean.dat v(d0) v(d1) v(d2) v(d3) v(vinref) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.wp) v(xdut.wn) v(xdut.vcm) v(xdut.lat) v(xdut.cha) v(xdut.xq.xc0.dp) v(xdut.xq.xc0.dn) v(xdut.xq.xc1.dp) v(xdut.xq.xc1.dn) v(xdut.xq.xc2.dp) v(xdut.xq.xc2.dn) v(xdut.xq.xc3.dp) v(xdut.xq.xc3.dn)
 rusage all
 .endc
 .end

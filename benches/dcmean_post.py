@@ -88,6 +88,10 @@ wrong = sum(bitstream.strobe_errors(times, edges, data[f"v(xdut.xq.xc{index}.dp)
                                     data[f"v(xdut.xq.xc{index}.dn)"], data[f"v(d{index})"], vdd)
             for index in range(4))
 
+# chopper state in the middle of each phi2, which must change every cycle
+chopper = bitstream.sample(times, data["v(xdut.cha)"], RAMP + (cycles + 0.75) * bitstream.PERIOD) > vdd / 2
+misses = int(np.count_nonzero(chopper[1:] == chopper[:-1]))
+
 power = bitstream.average_power(times, data["v(vdd)"], data["i(vdd)"], start, start + WINDOW * bitstream.PERIOD)
 
 # transistor record for the model comparison, one level a line as the model writes it
@@ -100,4 +104,5 @@ print(f"supply_mw = {power * 1e3:.5f}")
 print(f"startup_cycles = {startup}")
 print(f"diag_decision_slips = {slips}")
 print(f"diag_strobe_errors = {wrong}")
+print(f"diag_chopper_misses = {misses}")
 print(f"mosfets = {mosfet_count(folder / 'run.sp')}")

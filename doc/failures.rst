@@ -789,6 +789,22 @@ at a time.
        calibration takes 684 cycles, and the routed engine has a hold
        slack of 0.103 ns at the fast corner.
      - cal_rtl and the flow
+   * - The CI run of commit 2a15221 ended in an error: the model_sndr run
+       of ff_cold seed 3 stopped in its characterisation, because the two
+       x1 reads of the offset deck fell in different chopper states. The
+       same deck run by hand gave another trajectory and no error.
+     - With the trapezoidal method a step across phi2's falling edge
+       dragged the divider's master latch (chm) down with P2I, so the
+       slave kept its state and the chopper missed a toggle. The latch
+       holds its state in that transition by construction, so the flip is
+       numerical, and it follows the small differences between two runs
+       of the same deck.
+     - The offset deck integrates with gear. Seeds 1 to 3 at ff_cold then
+       toggled on every cycle, at 13.5 s for the deck against about 11 s.
+       The whole-modulator run still uses the trapezoidal method, and its
+       runs save no chopper clock, so a missed toggle there would show
+       only through its figures.
+     - model_sndr at ff_cold, seeds 1 to 3
    * - The planted Cs1 unit at a tenth of its area left the dynamic range
        at 92.9 dB (95.5 dB without it).
      - At -60 dBFS the loop's output moves over a few levels, so the

@@ -81,7 +81,10 @@ ssrv  srv xint.cmc gsrv 0 servo
 vgsrv gsrv 0 pwl(0 1 1n 1 2n 0)
 .model servo sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-.option method=trap
+* Gear, because with the trapezoidal method a step across phi2's falling
+* edge flipped the divider's master latch at ff_cold with one mismatch
+* seed, and the two reads then fell in different chopper states.
+.option method=gear
 
 * x1 is read at the end of phi1 of the first cycle after the reset and two
 * cycles later. The two integrations between fall in opposite chopper
