@@ -283,20 +283,13 @@ reset. An offset beyond the trim range leaves the code at 0 or 31.
 =============
 
 The table below gives, for each row of the specification and of the
-project, the worst figure over the corners of section 4 and where that
-figure comes from (the model, the schematic or the extracted layout). The
+project, the worst figure over the corners of section 4 in the CI run of
+commit a2f658d and where that figure comes from (the model, the schematic or the extracted layout). The
 drawn ota1 core is simulated as extracted from its layout with capacitance
 only, and the other blocks as schematics with junction areas and estimated
 wire loads.
 
 .. include:: datasheet_rows.rst
-
-In that run one of the twenty seeds of offset_trimmed_mc gave no value,
-because the characterisation read ota2's bandwidth from a gain crossing
-that this seed's sweep did not have. With the bandwidth taken from the
-gain-bandwidth product (commit 6c038c9), `signoff sim` of the calib bench
-at ss_cold over the same twenty seeds gave a worst trimmed offset of
-144.96 uV, at most 300 uV. The whole CI was not run again on that commit.
 
 Noise figures are estimates from .noise, because ngspice has no periodic
 noise analysis. Model figures come from the real-number model with
@@ -310,7 +303,7 @@ seed. Supply power is that of the VDD pin alone. The bridge draws a further
 .. figure:: spectrum_m6dbfs.png
 
    Model output spectrum of a -6 dBFS 1 kHz tone at tt, mismatch sample 1,
-   from the model_sndr record of the CI run of commit 58897f8.
+   from the model_sndr record of the CI run of commit a2f658d.
 
 The spectrum uses a 65536-point four-term Blackman-Harris window, so a tone
 reads its level in dBFS and the noise is given in the window's 31.3 Hz noise
@@ -319,18 +312,18 @@ bandwidth.
 .. figure:: sndr_vs_level.png
 
    Model SNDR in the 4 kHz band against input level, with the parameters
-   and noise seed of the tt model_sndr run of the CI run of commit 58897f8.
+   and noise seed of the tt model_sndr run of the CI run of commit a2f658d.
 
 .. figure:: trim_transfer.png
 
    Input-referred offset of int1 at each trim code and each corner, from
-   the trimdac runs of the CI run of commit 58897f8.
+   the trimdac runs of the CI run of commit a2f658d.
 
 .. figure:: settling.png
 
    Differential output of int1 in phi2 after a full DAC step at the corner
    of slowest settling, with its error from the final value and the 0.05%
-   band, from the settle runs of the CI run of commit 58897f8.
+   band, from the settle runs of the CI run of commit a2f658d.
 
 8 Layout
 ========
@@ -345,7 +338,7 @@ the modulator is not drawn.
    ota1 core layout.
 
 The checks below are those of the ota1 sign-off configuration in the CI run
-of commit 52dc766.
+of commit a2f658d.
 
 .. list-table::
    :header-rows: 1

@@ -21,7 +21,8 @@ Mismatch runs use the kit's mismatch models with fixed seeds.
 ==========
 
 CI must land within 120 minutes on a machine with two cores, so the whole
-of CI is held to 150 CPU-minutes on this machine. Each deck ends with
+of CI is held to 200 CPU-minutes on this machine with the whole
+specification. Each deck ends with
 `rusage all`, and `tools/cpu_table.py` sums the elapsed times per bench from
 the run logs of the sign-off. A run is one ngspice process on one thread,
 so its elapsed time is its CPU time when each job has a core of its own.
@@ -32,51 +33,48 @@ bench prints cpu_s, the CPU time of all its processes (the block
 characterisation, ngspice, Icarus), which the table takes in place of the
 ngspice figure.
 
-CI run of commit 58897f8 on a fresh clone with an empty HOME (all four
+CI run of commit a2f658d on a fresh clone with an empty HOME (all four
 corners, 166 runs of the modulator's configuration, eight at a time on
-eight cores). Its spec group took 4691 s and ended in an error on one of
-the 24 calib runs (design failure log, section 10). The three planted
-faults (trim polarity, the short Cs1 unit, the inverted decision) were each
-caught, in 1732 s. The modulator's verdict was SIGNOFF FAIL for that error
-alone, so `make check` stopped before the ota1 configuration, which last
-passed in the CI run of commit 52dc766 and has not changed since. The whole
-run took 30,551 s of user CPU (509 CPU-minutes) and 110 minutes on eight
-cores. The runs below add up to 26,632 s against the budget of 200
-CPU-minutes with the whole specification, so ci_time stays pending. The dcmean runs still use 79%: 512 to 871 s a run at tt, ss_cold
-and ss_hot, and 2378 to 3133 s at ff_cold, where each time point needs
-about three times the Newton iterations (section 10 of the failure log
-traces this to the clock drivers' nfets). The model benches add 1728 s,
-the logic benches 143 s.
+eight cores). Its spec group took 1888 s and met all 39 items, and the
+three planted faults of the modulator (trim polarity, the short Cs1 unit,
+the inverted decision) were each caught, in 554 s. Both configurations
+read SIGNOFF PASS. The whole run took 17,071 s of user CPU (285
+CPU-minutes) and 45 minutes on eight cores, against 30,551 s and 110
+minutes in the CI run of commit 58897f8. The runs below add up to 14,872 s
+against the budget of 200 CPU-minutes with the whole specification, so
+ci_time stays pending. The dcmean runs still use 70%: 422 to 501 s a run
+at tt, ss_cold and ss_hot, and 756 to 787 s at ff_cold, where each run
+needs about twice the Newton iterations of one at tt. The model benches
+add 1785 s, the logic benches 147 s.
 
 .. code-block:: text
 
    =============  ====  =========  ===============
    Bench          Runs  Total (s)  Largest run (s)
    =============  ====  =========  ===============
-   cal_flow       1     139        139
+   cal_flow       1     143        143
    cal_rtl        1     4          4
-   calib          24    534        64
-   cmp_threshold  4     279        94
-   dcmean         20    20963      3133
-   model_dr       4     106        57
-   model_sndr     40    1088       59
-   noise_ota1     4     12         4
-   offset_ota2    20    9          1
-   phases         4     53         14
-   settle         4     194        58
-   stab_ota1      4     168        84
-   stab_ota2      4     76         28
-   stab_sum       4     321        93
+   calib          24    664        42
+   cmp_threshold  4     255        65
+   dcmean         20    10368      787
+   model_dr       4     109        39
+   model_sndr     40    1012       36
+   noise_ota1     4     11         4
+   offset_ota2    20    7          1
+   phases         4     85         22
+   settle         4     226        62
+   stab_ota1      4     137        69
+   stab_ota2      4     68         22
+   stab_sum       4     226        60
    switch         4     1          0
-   trim_reach     20    1092       71
-   trimdac        4     1594       1137
-   all            166   26632
+   trim_reach     20    838        53
+   trimdac        4     716        251
+   all            166   14872
    =============  ====  =========  ===============
 
-The calib run of ss_cold seed 14 gave no time, because it stopped in its
-characterisation. The model benches take 15 to 24 s a run at tt, ss_cold
-and ss_hot, and 51 to 65 s at ff_cold, where the characterisation's int1
-transient has the same excess as the whole-modulator run.
+The model benches take at most 42 s a run. The characterisation's offset
+deck integrates with gear since the CI run of commit 2a15221 (design
+failure log, section 10).
 
 3 Whole-modulator run
 =====================
@@ -92,13 +90,19 @@ Each run also prints diag_strobe_errors, the number of latch decisions in
 the window that disagree with the sign of the comparator's preamplifier
 outputs just before LAT rises, where those differ by more than 2 mV. It
 read 0 to 4 in the 20 runs of the CI run of commit 52dc766, against
-disagreements of hundreds of mV when the strobe window was removed.
+disagreements of hundreds of mV when the strobe window was removed. With
+the trapezoidal method and the window at each corner's LAT it read 0 to 15
+in the 20 runs of the CI run of commit a2f658d (15 at tt and -0.25 FS, 6
+or fewer elsewhere), where every dc_mean and model_agreement figure was
+within 0.39 %FS. Each run also prints diag_chopper_misses, the cycles in
+which the chopper clock CHA did not change state, which read 0 in all 20.
 
-The table below compares the decks of the last three revisions at tt and
+The table below compares the decks of the last four revisions at tt and
 0.35 FS. The first two rows were run alone on this machine with ota1 on its
-schematic. The last row is the CI run of commit 52dc766, with the extracted
-core and eight runs sharing the machine, which slows each run by up to 1.7
-times, so its Newton iterations are the figure to compare.
+schematic. The last two rows are the CI runs of commits 52dc766 and
+a2f658d, with the extracted core and eight runs sharing the machine, which
+slows each run by up to 1.7 times, so their Newton iterations are the
+figure to compare.
 
 .. list-table::
    :header-rows: 1
@@ -133,14 +137,24 @@ times, so its Newton iterations are the figure to compare.
      - 619 (loaded)
      - 0.156
      - 15
+   * - Drivers' nfets as 0.65 um fingers, trapezoidal method, window at
+       the corner's LAT, steps up to 50 ns
+     - 960
+     - 33240
+     - 147708
+     - 458 (loaded)
+     - 0.156
+     - 15
 
 The iterations fell by 44%, but the extracted core and the new blocks added
 149 MOSFETs. From 1.7 ms an iteration with 751 MOSFETs, scaled to 900, a run
 at tt is estimated at about 440 s of one core on a quiet machine, against
 the budget of 300 s. No quiet run of this deck was made.
-At ff_cold a run needs 932,597 to 950,093 iterations for the same cycles
-and took 2534 to 2767 s in that CI run. Every lever tried is listed in the
-design failure log, section 8.
+At ff_cold a run needed 932,597 to 950,093 iterations for the same cycles
+and took 2534 to 2767 s in that CI run. In the CI run of commit a2f658d it
+needed 272,064 to 280,545 iterations and 756 to 787 s, and 137,590 to
+161,917 iterations and 422 to 501 s at the other corners. Every lever tried
+is listed in the design failure log, section 8.
 
 4 Crossings of the ranges
 =========================
@@ -319,7 +333,7 @@ ota2, sumamp and each comparator, the four DAC units of each side, the 32
 trim levels and the untrimmed offset. Noise figures are estimates from
 .noise and kT/C.
 
-The figures below come from the CI run of commit 58897f8.
+The figures below come from the CI run of commit a2f658d.
 
 .. list-table::
    :header-rows: 1
@@ -328,18 +342,16 @@ The figures below come from the CI run of commit 58897f8.
    * - Figure
      - Result
    * - Dynamic range (model_dr)
-     - 95.49 to 97.18 dB over the four corners
+     - 95.32 to 97.41 dB over the four corners
    * - SNDR at -6 dBFS (model_sndr, ten seeds a corner)
-     - 84.08 to 91.10 dB, worst at ss_hot seed 10
+     - 84.20 to 91.13 dB, worst at ss_hot seed 10
    * - Trimmed offset (calib)
-     - 53.41 to 91.55 uV over the four corners, 684 cycles to CAL_DONE
+     - 45.78 to 91.55 uV over the four corners, 684 cycles to CAL_DONE
    * - Trimmed offset, 20 seeds at ss_cold
-     - 19 seeds measured in that run. One stopped in its
-       characterisation. After the fix of commit 6c038c9, `signoff sim`
-       of the 20 seeds gave 0 to 144.96 uV, codes 15 to 17.
+     - 0 to 137.33 uV, codes 15 to 17
    * - Model against transistors (dcmean, model_diff_pct)
-     - 0 %FS in 10 of 12 runs and 0.39 %FS (one output level in 128) in
-       two, worst at ss_hot and +0.5 FS
+     - 0 %FS in 3 of 8 runs and 0.39 %FS (one output level in 128) in
+       five, worst at tt and +0.5 FS
    * - Logic bench, reset test
      - 0 failures over 22 cases and 4 noise seeds, 684 cycles, 0 unknown
        output bits
@@ -347,10 +359,11 @@ The figures below come from the CI run of commit 58897f8.
      - setup slack 97.75 ns, hold slack 0.103 ns, 0 routing violations
 
 The model runs a cycle in about 30 us of CPU (2.0 s for 65,792 cycles in
-Icarus). A whole-modulator transient at tt runs about 165 cycles in 560 to
-870 s under CI load, 3.4 to 5.3 s a cycle, so the model is about 1e5 times
-faster a simulated cycle.
+Icarus, measured in the CI run of commit 58897f8). A whole-modulator
+transient at tt runs about 165 cycles in 422 to 458 s under CI load in the
+CI run of commit a2f658d, 2.6 to 2.8 s a cycle, so the model is about 1e5
+times faster a simulated cycle.
 
 The calib runs also calibrate with ota2's offset set to +3 and -3 mV, three
 times its sigma budget (design review, R1). Over the 20 seeds at ss_cold
-the trimmed offset then stayed within 198.36 and 213.62 uV.
+the trimmed offset then stayed within 0 and 236.51 uV.

@@ -27,52 +27,58 @@ hand-written SPICE on the kit's devices, sized from gm/ID tables that
 ## 1 Results
 
 The table below gives the worst figure over the four corners (tt, ss_cold,
-ss_hot, ff_cold) of each row. The model rows and the rows of the
-calibration engine come from the CI run of commit 58897f8, which ended in
-an error on one seed of offset_trimmed_mc (see below), and the other rows
-from the CI run of commit 52dc766 (signoff 1.6c), whose transistor figures
-the later run repeated. The drawn ota1 core is simulated as
-extracted from its layout with capacitance only, in every bench that holds
-it (settle, stab_ota1, noise_ota1, trimdac, trim_reach, dcmean). Every other
-block is schematic with junction areas and estimated wire loads. The
-limits are the specification's, apart from the project's own rows from
-dc_mean_offlevel down.
+ss_hot, ff_cold) of each row, from the CI run of commit a2f658d on a fresh
+clone. The drawn ota1 core is simulated as extracted from its layout with
+capacitance only, in every bench that holds it (settle, stab_ota1,
+noise_ota1, trimdac, trim_reach, dcmean). Every other block is schematic
+with junction areas and estimated wire loads. The limits are the
+specification's, apart from the project's own rows from the 0.35 FS mean
+down.
 
-| Row | Limit | Worst | Where | Netlist |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| dr (model, -60 dBFS tone plus 60 dB) | at least 86 dB (92 stretch) | 95.49 dB | tt | model |
-| sndr (model, -6 dBFS, ten seeds a corner) | at least 72 dB (80 stretch) | 84.08 dB | ss_hot, seed 10 | model |
-| offset_trimmed (model with the engine) | at most 300 uV | 91.55 uV | ss_cold | model |
-| offset_trimmed_mc (20 seeds, ss_cold) | at most 300 uV | 144.96 uV | seed 5 | model, targeted run of 6c038c9 |
-| cal_cycles | at most 700 cycles | 684 cycles | every corner | model |
-| model_agreement (+0.5 and +0.35 FS) | at most 1 %FS | 0.39 %FS | ss_hot, +0.5 FS | model against transistors |
-| logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | Icarus | RTL |
-| logic setup and hold slack (slow and fast, 5% derate) | at least 0 ns | 97.75 ns, 0.103 ns | flow | routed |
-| logic_route | 0 violations | 0 | flow | routed |
-| settling (full DAC step to 0.05%) | at most 400 ns | 213 ns | ss_hot | extracted |
-| trim_monotonic (smallest step) | at least 0 uV | 238.0 uV | ff_cold | extracted |
-| trim_span (each side of zero) | at least 3.5 mV | 3.887 mV | ff_cold | extracted |
-| trim_step (largest step) | at most 400 uV | 316.0 uV | ss_cold | extracted |
-| offset_untrimmed (printed) | none | -87.9 uV | ff_cold | extracted |
-| dc_mean (-0.5, 0, +0.5 FS) | at most 2 %FS | 0.39 %FS | ff_cold, +0.5 FS | extracted |
-| dc_transfer_tt (+/-0.25, +/-0.75 FS) | at most 2 %FS | 0 %FS | tt | extracted |
-| power (VDD pin, tt) | at most 1.1 mW | 0.531 mW | tt | extracted |
-| startup (common modes within 50 mV) | at most 32 cycles | 18 cycles | ff_cold, +0.5 FS | extracted |
-| pm_ota1, pm_ota1_cm | at least 60, 45 deg | 83.7, 86.1 deg | ff_cold | extracted |
-| pm_ota2, pm_ota2_cm | at least 60, 45 deg | 70.5, 91.8 deg | ss_hot | schematic |
-| pm_sum, pm_sum_cm | at least 60, 45 deg | 84.6, 53.5 deg | ff_cold, ss_cold | schematic |
-| dc_mean_offlevel (0.35 FS) | at most 2 %FS | 0.16 %FS | every corner | extracted |
-| clock_nonoverlap | at least 20 ns | 20.4 ns | ff_cold | schematic |
-| clock_delayed_lag | at least 3 ns | 5.9 ns | ff_cold | schematic |
-| clock_chop_gap | at least 0 ns | 0.58 ns | ff_cold | schematic |
-| cmp_errors (thresholds +/-5 mV, overload) | 0 | 0 | all corners | schematic |
-| cmp_delay (strobe to bitstream) | at most 15 ns | 1.14 ns | ss_cold | schematic |
-| gm_ota1 | at least 160 uS | 187.0 uS | ss_hot | extracted |
-| gain_ota1, gain_ota2, gain_sum | at least 60, 50, 50 dB | 65.3, 73.7, 62.6 dB | ss_hot, ff_cold, ss_hot | extracted, schematic, schematic |
-| noise_ota1 (sum of three estimates from .noise) | at most 120 uV^2 | 79.0 uV^2 | ss_hot | extracted |
-| offset_ota2 (one sigma, 20 seeds) | at most 1 mV | 0.71 mV | ss_cold | schematic |
-| trim_reach (20 seeds) | at least 2 LSB | 14.0 LSB | ss_cold | extracted |
-| switch_settling (time constants in 468 ns) | at least 10 | 42 | ss_cold | schematic |
+| Dynamic range in 4 kHz, model | at least 86 dB | 95.319 dB | ss_hot | model |
+| Dynamic range in 4 kHz, model (stretch) | at least 92 dB (stretch) | 95.319 dB | ss_hot | model |
+| SNDR, -6 dBFS 1 kHz tone, ten mismatch seeds, model | at least 72 dB | 84.197 dB | ss_hot sample 10 | model |
+| SNDR, -6 dBFS 1 kHz tone, model (stretch) | at least 80 dB (stretch) | 84.197 dB | ss_hot sample 10 | model |
+| Input-referred offset after power-up trim, model with calibration logic | at most 300 uV | 91.55 uV | ss_cold | model |
+| Offset after trim, twenty mismatch seeds at 1.6 V, ss, -40 C, model | at most 300 uV | 137.33 uV | ss_cold sample 4 | model |
+| Clock cycles from reset release to calibration done, model with calibration logic | at most 700 cycles | 684 cycles | tt | model |
+| Model against transistors, 128-cycle DC mean difference, same run, at an output level and between levels | at most 1 %FS | 0.3906 %FS | tt vin=0.5 | model against transistors (ota1 extracted, rest schematic) |
+| First-integrator OTA settles a full DAC step to 0.05% | at most 400 ns | 212.66 ns | ss_hot | ota1 extracted, rest schematic |
+| Trim DAC smallest step over 32 codes, input-referred (monotonic) | at least 0 uV | 151.33 uV | ff_cold | ota1 extracted, rest schematic |
+| Trim DAC span each side of zero, input-referred | at least 3.5 mV | 3.8814 mV | ff_cold | ota1 extracted, rest schematic |
+| Trim DAC largest step, input-referred | at most 400 uV | 328.34 uV | ff_cold | ota1 extracted, rest schematic |
+| Untrimmed input-referred offset, printed | none | -83.71 uV | tt | ota1 extracted, rest schematic |
+| 128-cycle output mean against DC input, whole modulator on transistors | at most 2 %FS | 0.3906 %FS | tt vin=0.5 | ota1 extracted, rest schematic |
+| 128-cycle output mean over the input range at typical, transistors | at most 2 %FS | 0 %FS | tt vin=-0.75 | ota1 extracted, rest schematic |
+| Supply power at typical, whole modulator on transistors | at most 1.1 mW | 0.53135 mW | tt vin=0.0 | ota1 extracted, rest schematic |
+| Cycles from supply up to every amplifier's output common mode within 50 mV | at most 32 cycles | 17 cycles | ff_cold vin=-0.5 | ota1 extracted, rest schematic |
+| First-integrator loop phase margin, differential | at least 60 deg | 83.705 deg | ff_cold | ota1 extracted, rest schematic |
+| First-integrator common-mode loop phase margin | at least 45 deg | 86.111 deg | ff_cold | ota1 extracted, rest schematic |
+| Second-integrator loop phase margin, differential | at least 60 deg | 70.453 deg | ss_hot | schematic |
+| Second-integrator common-mode loop phase margin | at least 45 deg | 91.807 deg | ss_hot | schematic |
+| Summing-amplifier loop phase margin, differential | at least 60 deg | 84.616 deg | ff_cold | schematic |
+| Summing-amplifier common-mode loop phase margin | at least 45 deg | 53.542 deg | ss_cold | schematic |
+| Self-checking calibration bench around the model, failures | at most 0 | 0 | tt | RTL in Icarus |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | tt | RTL in Icarus |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 97.745 ns | tt | routed layout |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1031 ns | tt | routed layout |
+| Violations after detailed routing of the calibration logic | at most 0 | 0 | tt | routed layout |
+| 128-cycle output mean at 0.35 FS, away from every output level and threshold | at most 2 %FS | 0.2344 %FS | ss_hot vin=0.35 | ota1 extracted, rest schematic |
+| Non-overlap of phi1 and phi2 | at least 20 ns | 20.306 ns | ff_cold | schematic |
+| Lag of the bottom-plate phase phi1d behind phi1 | at least 3 ns | 5.817 ns | ff_cold | schematic |
+| Gap between the chopper clocks, positive when they never overlap | at least 0 ns | 0.578 ns | ff_cold | schematic |
+| Wrong comparator decisions at each threshold +/-5 mV and at +/-0.6 V overload | at most 0 | 0 | tt | schematic |
+| Latch strobe to settled bitstream, worst comparator | at most 15 ns | 1.13 ns | ss_cold | schematic |
+| ota1 input-pair transconductance, sets the settling bandwidth | at least 160 uS | 187.04 uS | ss_hot | ota1 extracted, rest schematic |
+| ota1 DC gain | at least 60 dB | 65.343 dB | ss_hot | ota1 extracted, rest schematic |
+| ota1 in-band input noise, sum of three estimates from .noise | at most 120 uV^2 | 79.016 uV^2 | ss_hot | ota1 extracted, rest schematic |
+| Margin by which trim codes 0 and 31 bracket int1's offset, every one of 20 fixed mismatch seeds | at least 2 LSB | 13.821 LSB | ss_cold sample 9 | ota1 extracted, rest schematic |
+| ota2 DC gain | at least 50 dB | 73.743 dB | ff_cold | schematic |
+| ota2 input offset, one sigma over 20 fixed seeds of the kit's mismatch, at the corner of least overdrive | at most 1 mV | 0.71469 mV | ss_cold, sigma of 20 samples | schematic |
+| Summing amplifier DC gain | at least 50 dB | 62.619 dB | ss_hot | schematic |
+| Time constants of the slowest mid-rail switch and its load in 468 ns, 0.3 to 1.3 V | at least 10 tau | 41.958 tau | ss_cold | schematic |
 
 The drawn core passes DRC with zero errors and matches its schematic in
 LVS (142 transistors and 4 capacitors drawn, 75 devices once netgen
@@ -83,13 +89,7 @@ Supply power is that of the IP's VDD pin. The bridge has its own
 excitation source and draws a further 0.65 mW at 1.8 V. Noise figures are
 estimates from .noise, because ngspice has no periodic noise analysis.
 
-In the CI run of commit 58897f8 one of the twenty seeds of
-offset_trimmed_mc gave no value, because the characterisation read ota2's
-bandwidth from a gain crossing that this seed's sweep did not have. Commit
-6c038c9 reads the gain-bandwidth product instead, and `signoff sim` of the
-calib bench over the same twenty seeds gave the figure in the table. The
-whole CI was not run again on that commit. The datasheet is
-`doc/datasheet.rst`.
+The datasheet is `doc/datasheet.rst`.
 
 Rows of the specification that are not met are listed in
 `signoff/pending`, which CI prints.
