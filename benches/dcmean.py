@@ -2,7 +2,6 @@
 # dcmean.py  whole modulator on transistors against the model
 # ==========================================================================
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tools"))
 import bitstream  # noqa: E402
+import characterise  # noqa: E402
 import simulate  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -69,10 +69,11 @@ def strobe_delay(folder):
     """LAT rise after the falling clock edge (ns), from clkgen alone at this corner."""
     title, *body = STROBE.read_text().splitlines()
     (folder / "strobe.sp").write_text("\n".join([title, ".include header.spice", ".include cells.spice", *body]) + "\n")
-    match = re.search(r"^lat_after_ns\s*=\s*(\S+)\s*$", ngspice(folder, "strobe"), re.MULTILINE)
-    delay = float(match.group(1)) if match else math.nan
-    if not 2 < delay < 40:
-        raise SystemExit(f"no LAT rise read from the clkgen run: {match.group(1) if match else 'missing'}")
+    delay = characterise.figures(ngspice(folder, "strobe"), ["lat_after_ns"])["lat_after_ns"]
+
+    # the deck's breakpoints before LAT need it more than 3 ns after the edge
+    if not 3 < delay < 40:
+        raise SystemExit(f"LAT rise of the clkgen run out of range: {delay} ns")
     return delay
 
 

@@ -35,10 +35,7 @@ tran 0.1n 3.2u
 * third falling clock edge, 100 ns + 2.5 tclk
 let edge = 2.54140625e-6
 meas tran lat_rise when v(lat)={vdd / 2} rise=1 td=2.5u
-meas tran stb_fall when v(stb)={vdd / 2} fall=1 td=2.5u
 let lat_after = (lat_rise - edge) * 1e9
-let stb_after = (stb_fall - edge) * 1e9
 echo "lat_after_ns = $&lat_after"
-echo "stb_end_ns = $&stb_after"
 .endc
 .end
