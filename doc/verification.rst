@@ -33,19 +33,20 @@ bench prints cpu_s, the CPU time of all its processes (the block
 characterisation, ngspice, Icarus), which the table takes in place of the
 ngspice figure.
 
-CI run of commit a2f658d on a fresh clone with an empty HOME (all four
+CI run of commit c03b9a5 on a fresh clone with an empty HOME (all four
 corners, 166 runs of the modulator's configuration, eight at a time on
-eight cores). Its spec group took 1888 s and met all 39 items, and the
-three planted faults of the modulator (trim polarity, the short Cs1 unit,
-the inverted decision) were each caught, in 554 s. Both configurations
-read SIGNOFF PASS. The whole run took 17,071 s of user CPU (285
-CPU-minutes) and 45 minutes on eight cores, against 30,551 s and 110
-minutes in the CI run of commit 58897f8. The runs below add up to 14,872 s
-against the budget of 200 CPU-minutes with the whole specification, so
-ci_time stays pending. The dcmean runs still use 70%: 422 to 501 s a run
-at tt, ss_cold and ss_hot, and 756 to 787 s at ff_cold, where each run
-needs about twice the Newton iterations of one at tt. The model benches
-add 1785 s, the logic benches 147 s.
+eight cores). Its spec group took 1649 s and met all 39 items with the same
+figures as the CI run of commit a2f658d, and the three planted faults of
+the modulator (trim polarity, the short Cs1 unit, the inverted decision)
+were each caught, in 486 s. Both configurations read SIGNOFF PASS. The
+whole run took 15,044 s of user CPU (251 CPU-minutes) and 40 minutes on
+eight cores, against 17,071 s in the CI run of commit a2f658d and 30,551 s
+and 110 minutes in that of commit 58897f8. The runs below add up to
+13,052 s against the budget of 200 CPU-minutes with the whole
+specification, so ci_time stays pending. The dcmean runs still use 69%:
+373 to 427 s a run at tt, ss_cold and ss_hot, and 637 to 684 s at ff_cold,
+where each run needs about twice the Newton iterations of one at tt. The
+model benches add 1708 s, the logic benches 146 s.
 
 .. code-block:: text
 
@@ -53,26 +54,26 @@ add 1785 s, the logic benches 147 s.
    Bench          Runs  Total (s)  Largest run (s)
    =============  ====  =========  ===============
    cal_flow       1     143        143
-   cal_rtl        1     4          4
-   calib          24    664        42
-   cmp_threshold  4     255        65
-   dcmean         20    10368      787
-   model_dr       4     109        39
-   model_sndr     40    1012       36
+   cal_rtl        1     3          3
+   calib          24    587        36
+   cmp_threshold  4     248        66
+   dcmean         20    8979       684
+   model_dr       4     115        38
+   model_sndr     40    1006       34
    noise_ota1     4     11         4
-   offset_ota2    20    7          1
+   offset_ota2    20    6          0
    phases         4     85         22
-   settle         4     226        62
-   stab_ota1      4     137        69
-   stab_ota2      4     68         22
-   stab_sum       4     226        60
+   settle         4     212        56
+   stab_ota1      4     125        57
+   stab_ota2      4     59         19
+   stab_sum       4     201        52
    switch         4     1          0
-   trim_reach     20    838        53
-   trimdac        4     716        251
-   all            166   14872
+   trim_reach     20    609        32
+   trimdac        4     664        234
+   all            166   13052
    =============  ====  =========  ===============
 
-The model benches take at most 42 s a run. The characterisation's offset
+The model benches take at most 38 s a run. The characterisation's offset
 deck integrates with gear since the CI run of commit 2a15221 (design
 failure log, section 10).
 
