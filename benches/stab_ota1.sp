@@ -269,6 +269,11 @@ let avedge = mag({$cm1_v}.v(oop) - {$cm1_v}.v(oon))
 let edge_gain = 20 * log10(avedge[0])
 echo "dc_gain_db = $&dc_gain"
 echo "swing_gain_db = $&edge_gain"
+let gain_worst = dc_gain
+if edge_gain lt gain_worst
+  let gain_worst = edge_gain
+end
+echo "gain_worst_db = $&gain_worst"
 echo "gm1_us = $&gm1"
 
 * return ratios, Tian probe

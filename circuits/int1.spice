@@ -22,6 +22,8 @@ XOTA VDD VSS IBN SN SP OUTP OUTN VCM P1 P1B P2 P2B CHA CHB CMC CMC ota1
 * Capacitor and switch network
 * --------------------------------------------------------------------------
 * SP and SN are the summing nodes, OUTP and OUTN the amplifier outputs.
+* The nfet switches are 0.65 um fingers, because the kit's 1 to 5 um model
+* bin at L = 0.15 um needs about twice the Newton iterations at ff and -40 C.
 
 .subckt int1_net VDD VSS INP INN VCM VCMI VREFP VREFN VTP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + D0 D1 D2 D3 D0B D1B D2B D3B P1 P1B P1D P1DB P2 P2B P2D P2DB RST CAL SP SN OUTP OUTN
@@ -61,10 +63,30 @@ XU3P VDD VSS INP VCM VREFP VREFN TOPP sin sinb scal scalb a3b b3 dacunit   $ uni
 XU3N VDD VSS INN VCM VREFP VREFN TOPN sin sinb scal scalb b3b a3 dacunit
 
 * top-plate switches
-XTP1 TOPP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2.3 pF to VCMI in 1 ns
-XTN1 TOPN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTP2 TOPP P2 SP   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.4 kohm, small beside the OTA's settling
-XTN2 TOPN P2 SN   VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTP1A  TOPP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 2.3 pF to VCMI in 1 ns
+XTP1B  TOPP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTP1C  TOPP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTP1D  TOPP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTP1E  TOPP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTP1F  TOPP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN1A  TOPN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN1B  TOPN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN1C  TOPN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN1D  TOPN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN1E  TOPN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN1F  TOPN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTP2A  TOPP P2 SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 0.4 kohm, small beside the OTA's settling
+XTP2B  TOPP P2 SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTP2C  TOPP P2 SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTP2D  TOPP P2 SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTP2E  TOPP P2 SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTP2F  TOPP P2 SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN2A  TOPN P2 SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN2B  TOPN P2 SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN2C  TOPN P2 SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN2D  TOPN P2 SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN2E  TOPN P2 SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTN2F  TOPN P2 SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * trim
 XTRIM VDD VSS TOPP TOPN VTP VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 P1D P1DB P2D P2DB trimdac
@@ -80,8 +102,12 @@ XFN2 SN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XFN3 SN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * reset
-XRS  SP   RST  SN   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XROn OUTP RST  OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSA   SP RST SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XRSB   SP RST SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XRSC   SP RST SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XROnA  OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XROnB  OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XROnC  OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XROp OUTP rstb OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ outputs near VCM, both devices needed
 
 * wire estimates
@@ -97,11 +123,17 @@ CWTN  TOPN VSS 40f
 * --------------------------------------------------------------------------
 .subckt dacunit VDD VSS IN VCM VREFP VREFN TOP SIN SINB SCAL SCALB HIGHB LOW
 XC   TOP bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66                                                  $ 500 fF, sigma(dC/C) 0.03%
-XIN  bot SIN   IN    VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 9 kohm with the pfet at ss_cold, 0.3 to 1.3 V
+XINA   bot SIN IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 9 kohm with the pfet at ss_cold, 0.3 to 1.3 V
+XINB   bot SIN IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XINC   bot SIN IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XIP  bot SINB  IN    VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCN  bot SCAL  VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCNA   bot SCAL VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XCNB   bot SCAL VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XCNC   bot SCAL VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XCP  bot SCALB VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRP  bot HIGHB VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 2 kohm at VREFP
-XRN  bot LOW   VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 1 kohm at VREFN
+XRNA   bot LOW VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 1 kohm at VREFN
+XRNB   bot LOW VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XRNC   bot LOW VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 CWB  bot VSS 15f   $ bottom plate to substrate
 .ends dacunit

@@ -60,8 +60,8 @@ SD_GAP_MIN  = 140     # contact to gate
 DIFF_END    = 80      # diffusion beyond the outer contacts
 ENDCAP      = 150     # poly beyond diffusion
 ISLAND_GAP  = 600     # diffusion to diffusion between devices
-BAND_LENGTH = 66000   # longest row of devices
 BODY_MARGIN = 1200    # tap end to the first device, room for the body strap
+BAND_GAP    = 3000    # between two bands of one row, n-well spacing included
 
 TAP_HEIGHT  = 410
 TAP_GAP     = 500     # tap to device diffusion
@@ -84,6 +84,7 @@ TRUNK_MIN   = 1000    # shortest trunk, for the met3 area rule
 TRUNK_GAP   = 2000    # last device or capacitor to the first trunk
 
 CAP_GAP     = 2500    # top channel to the capacitor plates
+CAP_SPACE   = 3000    # between two capacitors' drops
 PLATE       = 300     # bottom plate beyond capm
 CAP_VIA     = 300     # capm beyond the via3 array
 DROP        = 400     # met3 drop width
@@ -103,6 +104,10 @@ MODELS = {
 }
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
+# --------------------------------------------------------------------------
+# Floor plan
+# --------------------------------------------------------------------------
+
 # Matched groups, drawn as one ABBA array each with a dummy at either end
 MATCHED = [
     ("XMIA", "XMIB"),     # input pair
@@ -111,31 +116,46 @@ MATCHED = [
 ]
 ARRAY_FINGERS = 4         # a device in two mirrored units of two fingers
 
-# Rows from the bottom up, each of one well and threshold kind. A matched
-# group goes by its side-A prefix, unit fingers in parallel by their name
-# without the number, and devices left out end up in rows of their own at
-# the top.
-FLOORPLAN = [
-    "XMS1N XMS2N XMS3N XMS4N XMS5 XMS6 XMS7 XMS8",                      # CMFB switches
-    "XMND XMNBL XMNBC XMNRC XMNRB XMVAN XMVBN XMSI1 XMSI2 XMSI3 XMSI4",  # bias, input chopper
-    "XMNCN XMSO1 XMSO3 XMNSA XMSO2 XMSO4 XMNCP",                        # fold
-    "XMIA",                                                             # input pair
-    "XMPT XMPD XMPBN XMPBC XMPRC XMPRB",                                # PMOS bias
-    "XMPCN XMPCP XMS1P XMS2P XMS3P XMS4P XMS5P XMS6P XMS7P XMS8P",      # cascodes, CMFB switches
-    "XMSP1 XMSP3",                                                      # load chopper, LA well
-    "XMSP2 XMSP4",                                                      # load chopper, LB well
-    "XMVAP XMVBP XMPRL XMPLN",                                          # loads
+# The core is drawn about a vertical axis. Each net of a pair below has its
+# partner's shapes in mirror image, and a net named first keeps its met3
+# trunk on the left. The offset of the chopped core comes from the
+# differences between such pairs, so mirrored devices share a row.
+PAIRS = [
+    ("GA", "GB"), ("FA", "FB"), ("SL", "SR"), ("DL", "DR"), ("LA", "LB"),
+    ("OUTN", "OUTP"), ("AN", "AP"), ("BN", "BP"), ("INP", "INN"),
 ]
+MIRROR = {one: other for pair in PAIRS for one, other in (pair, pair[::-1])}
+LEFT = [one for one, _ in PAIRS]
+
+# Rows from the bottom up. Each names the devices of its left half from the
+# outside in, then those on the axis after a bar. A matched group goes by
+# its side-A prefix, unit fingers in parallel by their name without the
+# number. The right half is the left half's mirror image.
+FLOORPLAN = [
+    "XMS2N XMS4N XMS6 XMS8 |",                                           # CMFB switches
+    "| XMND XMNBL XMNBC XMVAN XMVBN XMNRC XMNRB",                        # NMOS bias, chopper inverters
+    "XMSI1 XMSI3 |",                                                    # input chopper
+    "XMNCN XMSO1 XMSO3 |",                                              # cascodes, output chopper
+    "| XMNSA",                                                          # fold sinks
+    "| XMIA",                                                           # input pair
+    "| XMPD XMPT",                                                      # PMOS bias
+    "| XMPBN XMPBC XMPRC XMPRB XMPRK XMVAP XMVBP XMPRL",                 # PMOS bias, chopper inverters
+    "XMPCN XMS2P XMS4P XMS6P XMS8P |",                                  # cascodes, CMFB switches
+    "XMSP1 XMSP3 |",                                                    # load chopper
+    "| XMPLN",                                                          # loads
+]
+
+# Capacitors of the left half, from the outside in
+CAPACITORS_LEFT = ["XCSN", "XCCN"]
 
 # Nets that hold the common-mode control on capacitors for part of the
 # cycle, and the clocks. A few fF from a clock into a held net moved the
 # output common mode by tens of mV, so the two never run side by side.
-# Channels put the clock tracks at the bottom and the held nets at the
-# top. The trunks of AN to BP stand nearest the devices and those of CMO
-# and LG between VSS and VCM, with quiet nets between them and the clocks.
+# Channels put the clock tracks at the bottom, then the mirrored pairs
+# between two VSS shields, and the held nets at the top.
 HELD = ["AN", "AP", "BN", "BP", "CMO", "LG"]
 CLOCKS = ["CHAN", "CHBN", "CHA", "CHB", "P1", "P1B", "P2", "P2B"]
-PORTS_OUTER = ["INP", "INN", "IBN", "VSS", "CMO", "LG", "VCM", "OUTP", "OUTN", "VDD"]
+SHIELD = "VSS"
 
 
 def nm(value_um):
@@ -144,6 +164,10 @@ def nm(value_um):
 
 def snap(value):
     return int(math.floor(value / GRID)) * GRID
+
+
+def mirror_net(net):
+    return MIRROR.get(net, net)
 
 
 # --------------------------------------------------------------------------
@@ -253,7 +277,7 @@ def cuts(start, stop, size, pitch):
 
 
 # --------------------------------------------------------------------------
-# Fingers, islands, bands
+# Fingers, islands, bands, rows
 # --------------------------------------------------------------------------
 
 @dataclass
@@ -272,6 +296,7 @@ class Island:
     kind: str
     lvt: bool
     body: str
+    name: str = ""
 
     def gaps(self):
         return [max(SD_GAP_MIN, STRAP_PITCH - CUT // 2 - snap(finger.length / 2)) for finger in self.fingers]
@@ -280,6 +305,9 @@ class Island:
         columns = len(self.fingers) + 1
         return (2 * (DIFF_END + CUT // 2) + columns * CUT - CUT
                 + sum(finger.length + 2 * gap for finger, gap in zip(self.fingers, self.gaps())))
+
+    def key(self):
+        return (self.kind, self.lvt, self.body)
 
 
 @dataclass
@@ -290,7 +318,19 @@ class Band:
     islands: list = field(default_factory=list)
 
     def length(self):
-        return sum(island.span() for island in self.islands) + ISLAND_GAP * (len(self.islands) - 1)
+        return (2 * BODY_MARGIN + sum(island.span() for island in self.islands)
+                + ISLAND_GAP * (len(self.islands) - 1))
+
+
+@dataclass
+class Row:
+    bands: list
+
+    def length(self):
+        return sum(band.length() for band in self.bands) + BAND_GAP * (len(self.bands) - 1)
+
+    def islands(self):
+        return [island for band in self.bands for island in band.islands]
 
 
 def finger_count(width):
@@ -306,6 +346,11 @@ def parallel_key(device):
             device.kind, device.lvt, device.width, device.length)
 
 
+def mirrored_key(key):
+    channel, gate, body, *rest = key
+    return (frozenset(mirror_net(net) for net in channel), mirror_net(gate), mirror_net(body), *rest)
+
+
 def plain_island(group):
     """One diffusion for a device and the equal devices in parallel with it."""
     first = group[0]
@@ -315,7 +360,25 @@ def plain_island(group):
         device = group[index // count]
         left, right = (first.source, first.drain) if index % 2 == 0 else (first.drain, first.source)
         fingers.append(Finger(device.gate, left, right, device.length, device.name))
-    return Island(fingers, snap(first.width / count), first.kind, first.lvt, first.body)
+    return Island(fingers, snap(first.width / count), first.kind, first.lvt, first.body,
+                  re.sub(r"\d*[A-F]?$", "", first.name) or first.name)
+
+
+def mirror_image(island, partner):
+    """The partner group's island drawn as the mirror image of island."""
+    fingers = [Finger(mirror_net(finger.gate), mirror_net(finger.right), mirror_net(finger.left),
+                      finger.length, finger.device) for finger in reversed(island.fingers)]
+    names = iter(sorted(one.name for one in partner))
+    counts = {}
+    for finger in island.fingers:
+        counts[finger.device] = counts.get(finger.device, 0) + 1
+    owner = {}
+    for device in sorted(counts):
+        partner_name = next(names)
+        owner[device] = partner_name
+    for one in fingers:
+        one.device = owner[one.device]
+    return Island(fingers, island.width, island.kind, island.lvt, mirror_net(island.body), island.name + "'")
 
 
 def matched_island(first, second):
@@ -358,56 +421,86 @@ def matched_island(first, second):
         fingers.append(Finger(left.gate, common, left.drain, length, left.name))
         fingers.append(Finger(right.gate, right.drain, common, length, right.name))
     fingers.append(Finger(common, common, common, length, "dummy"))
-    return Island(fingers, snap(width / per_device), kind, lvt, body)
+    return Island(fingers, snap(width / per_device), kind, lvt, body, re.sub(r"\d+$", "", first[0].name))
 
 
-def make_bands(devices):
-    islands = {}
+def make_islands(devices):
+    """Islands by device name, by family stem, and the mirror partner of each."""
+    islands, partner = {}, {}
     for prefix_a, prefix_b in MATCHED:
         first = [one for one in devices if re.fullmatch(prefix_a + r"\d*", one.name)]
         second = [one for one in devices if re.fullmatch(prefix_b + r"\d*", one.name)]
         if first and second:
-            islands[prefix_a] = matched_island(first, second)
+            array = matched_island(first, second)
+            islands[prefix_a] = array
+            partner[id(array)] = array
             for one in first + second:
-                islands.setdefault(one.name, islands[prefix_a])
+                islands[one.name] = array
     groups = {}
     for one in devices:
         if one.name not in islands:
             groups.setdefault(parallel_key(one), []).append(one)
-    for group in groups.values():
+    drawn = {}
+    for key, group in groups.items():
+        if key in drawn:
+            continue
         island = plain_island(group)
-        for one in group:
+        drawn[key] = island
+        other = mirrored_key(key)
+        if other == key:
+            partner[id(island)] = island
+        elif other in groups:
+            image = mirror_image(island, groups[other])
+            drawn[other] = image
+            partner[id(island)] = image
+            partner[id(image)] = island
+        else:
+            raise ValueError(f"{group[0].name}: no mirrored partner on {sorted(other[0])}")
+    for key, island in drawn.items():
+        for one in groups[key]:
             islands[one.name] = island
     for one in devices:
-        islands.setdefault(re.sub(r"\d+$", "", one.name), islands[one.name])
+        device = re.sub(r"(?<=\d)[A-F]$", "", one.name)
+        islands.setdefault(device, islands[one.name])
+        islands.setdefault(re.sub(r"\d+$", "", device), islands[one.name])
+    return islands, partner
 
-    # rows of the floor plan, then whatever it does not name
+
+def make_rows(devices):
+    islands, partner = make_islands(devices)
     placed, rows = set(), []
-    for row in [line.split() for line in FLOORPLAN] + [[one.name for one in devices]]:
-        members = []
-        for name in row:
-            island = islands.get(name)
-            if island is not None and id(island) not in placed:
+    for line in FLOORPLAN:
+        outer, _, axis = line.partition("|")
+        left, middle = [], []
+        for names, members in ((outer.split(), left), (axis.split(), middle)):
+            for name in names:
+                island = islands.get(name)
+                if island is None:
+                    raise ValueError(f"floor plan names {name}, which the schematic lacks")
+                if id(island) in placed:
+                    continue
+                if members is middle and partner[id(island)] is not island:
+                    raise ValueError(f"{name} has a mirrored partner and cannot sit on the axis")
                 placed.add(id(island))
+                placed.add(id(partner[id(island)]))
                 members.append(island)
-        rows.append(members)
+        sequence = left + middle + [partner[id(island)] for island in reversed(left)]
 
-    # a band holds one well or threshold kind, up to a length
-    bands = []
-    for members in rows:
-        for key in dict.fromkeys((one.kind, one.lvt, one.body) for one in members):
-            band = Band(*key)
-            for island in (one for one in members if (one.kind, one.lvt, one.body) == key):
-                if band.islands and band.length() + ISLAND_GAP + island.span() > BAND_LENGTH:
-                    bands.append(band)
-                    band = Band(*key)
-                band.islands.append(island)
-            bands.append(band)
-    return bands
+        # one band for each run of one well and threshold kind
+        bands = []
+        for island in sequence:
+            if not bands or (bands[-1].kind, bands[-1].lvt, bands[-1].body) != island.key():
+                bands.append(Band(*island.key()))
+            bands[-1].islands.append(island)
+        rows.append(Row(bands))
+    left_out = sorted({one.name for one in devices if id(islands[one.name]) not in placed})
+    if left_out:
+        raise ValueError(f"devices in no row of the floor plan: {', '.join(left_out)}")
+    return rows
 
 
 # --------------------------------------------------------------------------
-# Drawing a band
+# Drawing a row
 # --------------------------------------------------------------------------
 
 @dataclass
@@ -438,14 +531,13 @@ def gate_contact(shapes, x, y):
     return y - CUT // 2 - 60
 
 
-def draw_band(shapes, band, x0, y0):
-    """Draws a band from its lower left corner. Returns its top, its right edge and its leads."""
+def draw_band(shapes, band, x0, y0, tallest):
+    """Draws a band from its lower left corner. Returns its leads."""
     leads = []
     tap_bottom, tap_top = y0, y0 + TAP_HEIGHT
     diff_bottom = tap_top + TAP_GAP
-    tallest = max(island.width for island in band.islands)
     head = diff_bottom + tallest + HEAD_GAP + PAD // 2
-    top = head + PAD // 2 + 400
+    x1 = x0 + band.length()
 
     # devices
     x = x0 + BODY_MARGIN
@@ -463,7 +555,7 @@ def draw_band(shapes, band, x0, y0):
         for finger, gap in zip(island.fingers, gaps):
             gate_left = columns[-1] + CUT // 2 + gap
             gate_right = gate_left + finger.length
-            centre = gate_left + snap(finger.length / 2)
+            centre = gate_left + finger.length // 2
             shapes.add(POLY, gate_left, diff_bottom - ENDCAP, gate_right, head)
             leads.append(Lead(centre, gate_contact(shapes, centre, head), finger.gate))
             heads.append(centre)
@@ -472,7 +564,6 @@ def draw_band(shapes, band, x0, y0):
             leads.append(Lead(column_x, diffusion_contacts(shapes, column_x, diff_bottom, diff_top), net))
         x += island.span() + ISLAND_GAP
     last_x = x - ISLAND_GAP
-    x1 = last_x + BODY_MARGIN // 2
 
     # implants and thresholds
     middle = tap_top + TAP_GAP // 2
@@ -485,7 +576,7 @@ def draw_band(shapes, band, x0, y0):
         shapes.add(NWELL, x0 - WELL, tap_bottom - WELL, x1 + WELL, diff_bottom + tallest + WELL)
     shapes.add(NPC, min(heads) - CUT // 2 - 100, head - CUT // 2 - 100, max(heads) + CUT // 2 + 100, head + CUT // 2 + 100)
 
-    # body tap
+    # body tap, with a strap at either end
     shapes.add(TAP, x0, tap_bottom, x1, tap_top)
     middle_tap = tap_bottom + TAP_HEIGHT // 2
     licons = cuts(x0 + 120, x1 - 120, CUT, LICON_PITCH)
@@ -497,39 +588,87 @@ def draw_band(shapes, band, x0, y0):
         shapes.centred(MCON, x, middle_tap, CUT)
     shapes.add(MET1, mcons[0] - CUT // 2 - 60, middle_tap - STRAP // 2, mcons[-1] + CUT // 2 + 60, middle_tap + STRAP // 2)
     leads.append(Lead(x0 + 400, middle_tap - STRAP // 2, band.body))
-    return top, x1, leads
+    leads.append(Lead(x1 - 400, middle_tap - STRAP // 2, band.body))
+    return leads
+
+
+def row_height(row):
+    tallest = max(island.width for island in row.islands())
+    return TAP_HEIGHT + TAP_GAP + tallest + HEAD_GAP + PAD + 400, tallest
+
+
+def draw_row(shapes, row, y0):
+    """Draws a row centred on the axis. Returns its top and its leads."""
+    height, tallest = row_height(row)
+    x = -(row.length() // (2 * GRID)) * GRID
+    leads = []
+    for band in row.bands:
+        leads += draw_band(shapes, band, x, y0, tallest)
+        x += band.length() + BAND_GAP
+    return y0 + height, leads
 
 
 # --------------------------------------------------------------------------
 # Capacitors
 # --------------------------------------------------------------------------
 
-def draw_capacitors(shapes, capacitors, x0, y0):
-    """Draws the MIM capacitors in a row. Returns their right edge and the met3 drops to route."""
+def capacitor_width(cap):
+    return 2 * PLATE + cap.width + DROP_CLEAR + DROP
+
+
+def draw_capacitor(shapes, cap, x0, y0, mirrored):
+    """One MIM capacitor from its outer edge at x0. Returns the met3 drops to route.
+
+    The bottom plate drops at the outer edge and the top plate's drop
+    stands beside the inner edge, so a mirrored one takes -x for x.
+    """
+    sign = -1 if mirrored else 1
+
+    def box(layer, a, b, c, d):
+        shapes.add(layer, sign * a, b, sign * c, d)
+
+    left, bottom = x0 + PLATE, y0 + PLATE
+    right, top = left + cap.width, bottom + cap.length
+    box(CAPM, left, bottom, right, top)
+    box(MET3, x0, y0, right + PLATE, top + PLATE)
+    box(MET4, left, bottom, right, top)
+    across = cuts(left + CAP_VIA, right - CAP_VIA, VIA3_CUT, VIA3_PITCH)
+    for via_x in across:
+        for via_y in cuts(bottom + CAP_VIA, top - CAP_VIA, VIA3_CUT, VIA3_PITCH):
+            shapes.centred(VIA3, sign * via_x, via_y, VIA3_CUT)
+    drops = [Lead(sign * (x0 + PLATE + DROP // 2), y0, cap.bottom, 3)]
+
+    # top plate out on met4, then down on met3
+    drop_x = right + PLATE + DROP_CLEAR + DROP // 2
+    middle = (bottom + top) // 2
+    box(MET4, right - 100, middle - 400, drop_x + DROP // 2, middle + 400)
+    shapes.centred(VIA3, sign * drop_x, middle, VIA3_CUT)
+    box(MET3, drop_x - DROP // 2, y0, drop_x + DROP // 2, middle + DROP // 2)
+    drops.append(Lead(sign * drop_x, y0, cap.top, 3))
+    return drops
+
+
+def capacitor_partner(cap, capacitors):
+    for other in capacitors:
+        if (other.top, other.bottom) == (mirror_net(cap.top), mirror_net(cap.bottom)) and other is not cap:
+            return other
+    raise ValueError(f"{cap.name}: no mirrored capacitor")
+
+
+def draw_capacitors(shapes, capacitors, y0):
+    """Left capacitors from the outside in, their partners mirrored. Returns the drops."""
+    by_name = {cap.name: cap for cap in capacitors}
+    left = [by_name[name] for name in CAPACITORS_LEFT]
+    if {cap.name for cap in left} | {capacitor_partner(cap, capacitors).name for cap in left} != set(by_name):
+        raise ValueError("every capacitor must be drawn on the left or as a mirrored partner")
+    total = sum(capacitor_width(cap) for cap in left) + CAP_SPACE * (len(left) - 1) + CAP_SPACE // 2
+    x = -total
     drops = []
-    x = x0
-    for cap in capacitors:
-        left, bottom = x + PLATE, y0 + PLATE
-        right, top = left + cap.width, bottom + cap.length
-        shapes.add(CAPM, left, bottom, right, top)
-        shapes.add(MET3, x, y0, right + PLATE, top + PLATE)
-        shapes.add(MET4, left, bottom, right, top)
-        for via_x in cuts(left + CAP_VIA, right - CAP_VIA, VIA3_CUT, VIA3_PITCH):
-            for via_y in cuts(bottom + CAP_VIA, top - CAP_VIA, VIA3_CUT, VIA3_PITCH):
-                shapes.centred(VIA3, via_x, via_y, VIA3_CUT)
-
-        # bottom plate straight down
-        drops.append(Lead(x + PLATE + DROP // 2, y0, cap.bottom, 3))
-
-        # top plate out on met4, then down on met3
-        drop_x = right + PLATE + DROP_CLEAR + DROP // 2
-        middle = (bottom + top) // 2
-        shapes.add(MET4, right - 100, middle - 400, drop_x + DROP // 2, middle + 400)
-        shapes.centred(VIA3, drop_x, middle, VIA3_CUT)
-        shapes.add(MET3, drop_x - DROP // 2, y0, drop_x + DROP // 2, middle + DROP // 2)
-        drops.append(Lead(drop_x, y0, cap.top, 3))
-        x = drop_x + DROP // 2 + DROP_CLEAR
-    return x - DROP_CLEAR, drops
+    for cap in left:
+        drops += draw_capacitor(shapes, cap, x, y0, False)
+        drops += draw_capacitor(shapes, capacitor_partner(cap, capacitors), x, y0, True)
+        x += capacitor_width(cap) + CAP_SPACE
+    return drops
 
 
 # --------------------------------------------------------------------------
@@ -549,21 +688,94 @@ def via_stack(shapes, x, y, lower, upper):
         shapes.centred(layer, x, y, size)
 
 
-def channel_height(nets):
-    return max(CHANNEL_MIN, 2 * TRACK_MARGIN + (nets - 1) * TRACK_PITCH)
+def pair_rank(net):
+    for index, pair in enumerate(PAIRS):
+        if net in pair:
+            return index
+    return None
+
+
+SPACE_MET2 = 140
+
+
+def pair_of(net):
+    rank = pair_rank(net)
+    return None if rank is None else PAIRS[rank]
+
+
+def split_pair(pair, leads):
+    """True when the left net's leads all lie clear of the right net's, so both share a track."""
+    left = [one.x for one in leads if one.net == pair[0]]
+    right = [one.x for one in leads if one.net == pair[1]]
+    return max(left) + 2 * TRACK_END + SPACE_MET2 < min(right)
+
+
+def track_order(leads):
+    """Nets on each track of a channel, from the bottom up.
+
+    Clocks come first, then a VSS shield, the pairs whose halves stay
+    apart (one track for both, the left net on the left), another shield,
+    the pairs that cross the axis nested with the most sensitive one
+    innermost, a third shield, then the quiet nets and the held ones. So
+    each net of a pair meets the mirror image of what its partner meets,
+    and no clock runs beside a pair or a held net.
+    """
+    nets = {one.net for one in leads}
+    pairs = sorted({pair_of(net) for net in nets if pair_of(net)}, key=lambda pair: PAIRS.index(pair))
+    for pair in pairs:
+        for net in pair:
+            if net not in nets:
+                raise ValueError(f"{net} is missing from a channel that holds {mirror_net(net)}")
+    apart = [pair for pair in pairs if split_pair(pair, leads)]
+    crossing = [pair for pair in pairs if pair not in apart]
+    clocks = [[net] for net in CLOCKS if net in nets]
+    quiet = [[net] for net in sorted(nets) if net not in CLOCKS and net not in HELD and not pair_of(net)
+             and net != SHIELD]
+    held = [[net] for net in HELD if net in nets and not pair_of(net)]
+    order = clocks
+    if clocks or pairs or SHIELD in nets:
+        order.append([SHIELD])
+    order += [list(pair) for pair in apart]
+    if apart and crossing:
+        order.append([SHIELD + "'"])
+    order += [[left] for left, _ in reversed(crossing)] + [[right] for _, right in crossing]
+    if pairs:
+        order.append([SHIELD + "''"])
+    return order + quiet + held
+
+
+def channel_height(tracks):
+    return max(CHANNEL_MIN, 2 * TRACK_MARGIN + (tracks - 1) * TRACK_PITCH)
 
 
 def route_channel(shapes, leads, bottom, trunk_x):
-    """One met2 track a net across a channel. Returns {net: track y}."""
-    nets = sorted({one.net for one in leads}, key=lambda net: track_rank(net, leads))
-    tracks = {net: bottom + TRACK_MARGIN + index * TRACK_PITCH for index, net in enumerate(nets)}
-    for net, y in tracks.items():
-        xs = [one.x for one in leads if one.net == net] + ([trunk_x[net]] if net in trunk_x else [])
-        shapes.add(MET2, min(xs) - TRACK_END, y - TRACK // 2, max(xs) + TRACK_END, y + TRACK // 2)
-        if net in trunk_x:
-            via_stack(shapes, trunk_x[net], y, 2, 3)
+    """Met2 tracks across a channel.
+
+    Returns {track: (y, left end, right end)}, the extra VSS shields
+    named with primes.
+    """
+    order = track_order(leads)
+    pair_xs = [one.x for one in leads if pair_of(one.net)]
+    tracks = {}
+    for index, names in enumerate(order):
+        y = bottom + TRACK_MARGIN + index * TRACK_PITCH
+        for track in names:
+            net = track.rstrip("'")
+            xs = [one.x for one in leads if one.net == track] + trunk_x.get(net, [])
+            if pair_of(net):
+                # the partner's leads in mirror image, so that both spans match
+                xs += [-one.x for one in leads if one.net == mirror_net(net)]
+            if net == SHIELD and pair_xs:
+                # shields run across every pair track of the channel
+                xs += pair_xs + [-x for x in pair_xs]
+            if not xs:
+                continue
+            shapes.add(MET2, min(xs) - TRACK_END, y - TRACK // 2, max(xs) + TRACK_END, y + TRACK // 2)
+            for x in trunk_x.get(net, []):
+                via_stack(shapes, x, y, 2, 3)
+            tracks[track] = (y, min(xs) - TRACK_END, max(xs) + TRACK_END)
     for lead in leads:
-        y = tracks[lead.net]
+        y = tracks[lead.net][0]
         if lead.level == 1:
             shapes.add(MET1, lead.x - STRAP // 2, lead.y, lead.x + STRAP // 2, y)
             via_stack(shapes, lead.x, y, 1, 2)
@@ -592,89 +804,115 @@ def draw_ring(shapes, box):
 
 
 # --------------------------------------------------------------------------
+# Trunks
+# --------------------------------------------------------------------------
+
+def trunk_nets(channels, ports):
+    """Nets that need a met3 trunk: ports and nets met in more than one channel."""
+    counts = {}
+    for nets in channels:
+        for net in nets:
+            counts[net] = counts.get(net, 0) + 1
+    return {net for net, count in counts.items() if count > 1} | set(ports)
+
+
+def place_trunks(nets, edge):
+    """x of each net's met3 trunks, {net: [x, ...]}.
+
+    Pairs stand nearest the core, the net named first on the left and its
+    partner at the mirrored place on the right. Every other net has a
+    trunk on both sides at mirrored places, VSS first, then the clocks,
+    the quiet nets and the held nets outermost, so that each track is
+    drawn across both halves alike.
+    """
+    trunks = {}
+    slot = 0
+    for left, right in PAIRS:
+        if left in nets or right in nets:
+            x = edge + TRUNK_GAP + slot * TRUNK_PITCH
+            trunks[left], trunks[right] = [-x], [x]
+            slot += 1
+    others = [SHIELD] + [net for net in CLOCKS if net in nets]
+    others += sorted(net for net in nets if net not in trunks and net not in others and net not in HELD)
+    others += [net for net in HELD if net in nets and net not in trunks]
+    for net in others:
+        x = edge + TRUNK_GAP + slot * TRUNK_PITCH
+        trunks[net] = [-x, x]
+        slot += 1
+    return trunks
+
+
+# --------------------------------------------------------------------------
 # Core
 # --------------------------------------------------------------------------
 
-def trunk_rank(net):
-    if net in PORTS_OUTER:
-        return (3, PORTS_OUTER.index(net), net)
-    if net in CLOCKS:
-        return (2, CLOCKS.index(net), net)
-    if net in HELD:
-        return (0, HELD.index(net), net)
-    return (1, 0, net)
-
-
-def track_rank(net, leads):
-    group = 0 if net in CLOCKS else 2 if net in HELD else 1
-    return (group, min(one.x for one in leads if one.net == net))
-
-
-def place_trunks(rows, ports, left, right):
-    """x of a met3 trunk for every port and every net that meets more than one channel.
-
-    Each trunk stands on the side nearer to its leads, in the order of
-    trunk_rank from the devices outwards.
-    """
-    channels = [{one.net for one in leads} for leads in rows]
-    nets = {net for net in set().union(*channels) if sum(net in one for one in channels) > 1} | set(ports)
-    middle = (left + right) / 2
-    sides = {"left": [], "right": []}
-    for net in nets:
-        xs = [one.x for leads in rows for one in leads if one.net == net]
-        sides["left" if sum(xs) / len(xs) < middle else "right"].append(net)
-    trunk_x = {}
-    for side, members in sides.items():
-        members.sort(key=trunk_rank)
-        for index, net in enumerate(members):
-            trunk_x[net] = (left - TRUNK_GAP - index * TRUNK_PITCH if side == "left"
-                            else right + TRUNK_GAP + index * TRUNK_PITCH)
-    return trunk_x
-
-
 def build(ports, devices, capacitors):
     shapes = Shapes()
-    bands = make_bands(devices)
+    rows = make_rows(devices)
 
-    # rows of devices, the capacitors above the last one
-    rows, bottoms, right, y = [], [], 0, 0
-    for index, band in enumerate(bands):
-        top, band_right, leads = draw_band(shapes, band, 0, y)
-        right = max(right, band_right)
-        if index == len(bands) - 1 and capacitors:
-            # The capacitors stand above the last channel, which also carries their nets.
-            nets = {one.net for one in leads} | {cap.top for cap in capacitors} | {cap.bottom for cap in capacitors}
-            caps_right, drops = draw_capacitors(shapes, capacitors, 0, top + channel_height(len(nets)) + CAP_GAP)
-            leads += drops
-            right = max(right, caps_right)
-        rows.append(leads)
-        bottoms.append(top)
-        y = top + channel_height(len({one.net for one in leads}))
+    # rows, each with its channel above, then the capacitors
+    placed, y = [], 0
+    for index, row in enumerate(rows):
+        top, leads = draw_row(shapes, row, y)
+        if index == len(rows) - 1 and capacitors:
+            # the drops' x does not depend on the height, so a trial drawing sets it
+            leads = leads + draw_capacitors(Shapes(), capacitors, 0)
+        height = channel_height(len(track_order(leads)))
+        placed.append((leads, top))
+        y = top + height
+    if capacitors:
+        drops = draw_capacitors(shapes, capacitors, y + CAP_GAP)
+        kept = [one for one in placed[-1][0] if one.level == 1]
+        placed[-1] = (kept + drops, placed[-1][1])
 
-    # one channel above each row
-    trunk_x = place_trunks(rows, ports, 0, right)
+    # trunks beside the widest part, the same distance out on both sides
+    box = shapes.bbox()
+    edge = max(-box[0], box[2])
+    channels = [{one.net for one in leads} for leads, _ in placed]
+    trunk_x = place_trunks(trunk_nets(channels, ports), edge)
+
     spans = {}
-    for leads, bottom in zip(rows, bottoms):
-        for net, track_y in route_channel(shapes, leads, bottom, trunk_x).items():
+    for leads, bottom in placed:
+        for track, (track_y, _, _) in route_channel(shapes, leads, bottom, trunk_x).items():
+            net = track.rstrip("'")
+            if net not in trunk_x:
+                continue
             low, high = spans.get(net, (track_y, track_y))
             spans[net] = (min(low, track_y), max(high, track_y))
 
-    # guard ring, with VSS taken down to it
-    ring_y = draw_ring(shapes, shapes.bbox())
-    if "VSS" in trunk_x:
-        spans["VSS"] = (ring_y, spans["VSS"][1])
-        via_stack(shapes, trunk_x["VSS"], ring_y, 1, 3)
+    # mirrored trunks cover the same height
+    for left, right in PAIRS:
+        if left in spans and right in spans:
+            low = min(spans[left][0], spans[right][0])
+            high = max(spans[left][1], spans[right][1])
+            spans[left] = spans[right] = (low, high)
+
+    # guard ring, with VSS taken down to it on both sides
+    ring_y = draw_ring(shapes, trunk_box(shapes, trunk_x))
+    for x in trunk_x.get(SHIELD, []):
+        via_stack(shapes, x, ring_y, 1, 3)
+    if SHIELD in spans:
+        spans[SHIELD] = (ring_y, spans[SHIELD][1])
 
     # trunks and port labels
-    for net, x in trunk_x.items():
+    for net, xs in trunk_x.items():
+        if net not in spans:
+            raise ValueError(f"port {net} meets no device")
         low, high = spans[net]
         high = max(high, low + TRUNK_MIN)
-        shapes.add(MET3, x - TRUNK // 2, low - TRUNK // 2, x + TRUNK // 2, high + TRUNK // 2)
+        for x in xs:
+            shapes.add(MET3, x - TRUNK // 2, low - TRUNK // 2, x + TRUNK // 2, high + TRUNK // 2)
         if net in ports:
-            y = snap((low + high) / 2)
-            shapes.centred(MET3_PIN, x, y, TRUNK)
-            shapes.label(net, x, y)
+            x, label_y = xs[0], snap((low + high) / 2)
+            shapes.centred(MET3_PIN, x, label_y, TRUNK)
+            shapes.label(net, x, label_y)
     return shapes
+
+
+def trunk_box(shapes, trunk_x):
+    x0, y0, x1, y1 = shapes.bbox()
+    reach = max(abs(x) for xs in trunk_x.values() for x in xs) + TRUNK
+    return (min(x0, -reach), y0, max(x1, reach), y1)
 
 
 def write(shapes, path):

@@ -11,13 +11,34 @@ pytest.importorskip("gdstk")
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 import ota1  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
 PORTS, DEVICES, CAPACITORS = ota1.read_schematic(ota1.SCHEMATIC)
-BANDS = ota1.make_bands(DEVICES)
-ISLANDS = [island for band in BANDS for island in band.islands]
+ROWS = ota1.make_rows(DEVICES)
+ISLANDS = [island for row in ROWS for island in row.islands()]
 
 
 def fingers_of(name):
     return [(finger, island) for island in ISLANDS for finger in island.fingers if finger.device == name]
+
+
+def routed_channels(monkeypatch):
+    """Tracks of every channel, {track: (y, left, right)}, and the trunks, from one build."""
+    channels, trunks = [], {}
+    route_channel, place_trunks = ota1.route_channel, ota1.place_trunks
+
+    def record_channel(*args):
+        tracks = route_channel(*args)
+        channels.append(tracks)
+        return tracks
+
+    def record_trunks(*args):
+        trunks.update(place_trunks(*args))
+        return trunks
+
+    monkeypatch.setattr(ota1, "route_channel", record_channel)
+    monkeypatch.setattr(ota1, "place_trunks", record_trunks)
+    ota1.build(PORTS, DEVICES, CAPACITORS)
+    return channels, trunks
 
 
 def test_every_device_is_drawn_once_at_its_size():
@@ -49,9 +70,9 @@ def test_matched_arrays_share_one_centroid(prefix_a, prefix_b):
 
 
 def test_bands_hold_one_well_and_threshold_each():
-    for band in BANDS:
-        assert {(one.kind, one.lvt, one.body) for one in band.islands} == {(band.kind, band.lvt, band.body)}
-        assert band.length() <= ota1.BAND_LENGTH or len(band.islands) == 1
+    for row in ROWS:
+        for band in row.bands:
+            assert {(one.kind, one.lvt, one.body) for one in band.islands} == {(band.kind, band.lvt, band.body)}
 
 
 def test_layout_is_on_grid_and_labels_every_port():
@@ -80,24 +101,77 @@ def test_mirror_families_share_one_finger():
         assert len({widths[stem] for stem in family}) == 1, family
 
 
-def test_clocks_never_run_beside_held_nets(monkeypatch):
-    channels, trunks = [], {}
-    route_channel, place_trunks = ota1.route_channel, ota1.place_trunks
+# --------------------------------------------------------------------------
+# Mirror symmetry
+# --------------------------------------------------------------------------
 
-    def record_channel(*args):
-        tracks = route_channel(*args)
-        channels.append(sorted(tracks, key=tracks.get))
-        return tracks
+def mirrored_fingers(island):
+    return [(ota1.mirror_net(f.gate), ota1.mirror_net(f.right), ota1.mirror_net(f.left), f.length)
+            for f in reversed(island.fingers)]
 
-    def record_trunks(*args):
-        trunks.update(place_trunks(*args))
-        return trunks
 
-    monkeypatch.setattr(ota1, "route_channel", record_channel)
-    monkeypatch.setattr(ota1, "place_trunks", record_trunks)
-    ota1.build(PORTS, DEVICES, CAPACITORS)
-    left = sorted((net for net, x in trunks.items() if x < 0), key=trunks.get)
-    right = sorted((net for net, x in trunks.items() if x > 0), key=trunks.get)
-    for order in channels + [left, right]:
-        for one, other in zip(order, order[1:]):
-            assert not {one, other} & set(ota1.CLOCKS) or not {one, other} & set(ota1.HELD), (one, other)
+def test_mirrored_devices_stand_in_mirror_image():
+    arrays = {prefix for prefix, _ in ota1.MATCHED}
+    for row in ROWS:
+        sequence = row.islands()
+        for island, opposite in zip(sequence, reversed(sequence)):
+            nets = {net for f in island.fingers for net in (f.gate, f.left, f.right)}
+            if island.name in arrays or not nets & set(ota1.MIRROR):
+                continue
+            expected = mirrored_fingers(island)
+            drawn = [(f.gate, f.left, f.right, f.length) for f in opposite.fingers]
+            assert drawn == expected, island.name
+            assert opposite.width == island.width and opposite.body == ota1.mirror_net(island.body)
+
+
+def test_mirrored_nets_take_mirrored_tracks(monkeypatch):
+    channels, _ = routed_channels(monkeypatch)
+    for tracks in channels:
+        for left, right in ota1.PAIRS:
+            if left not in tracks:
+                assert right not in tracks
+                continue
+            y_left, start_left, end_left = tracks[left]
+            y_right, start_right, end_right = tracks[right]
+            assert (start_right, end_right) == (-end_left, -start_left), (left, right)
+
+            # every neighbour of one is the mirror image of the other's
+            def neighbours(y, start, end):
+                return sorted(ota1.mirror_net(name.rstrip("'")) for name, (other_y, a, b) in tracks.items()
+                              if abs(other_y - y) == ota1.TRACK_PITCH and a < end and b > start)
+
+            mine = sorted(name.rstrip("'") for name, (other_y, a, b) in tracks.items()
+                          if abs(other_y - y_right) == ota1.TRACK_PITCH and a < end_right and b > start_right)
+            assert mine == neighbours(y_left, start_left, end_left), (left, right)
+
+
+def test_clocks_never_run_beside_pairs_or_held_nets(monkeypatch):
+    channels, trunks = routed_channels(monkeypatch)
+    sensitive = set(ota1.HELD) | set(ota1.MIRROR)
+    for tracks in channels:
+        for name, (y, start, end) in tracks.items():
+            if name not in ota1.CLOCKS:
+                continue
+            for other, (other_y, a, b) in tracks.items():
+                if abs(other_y - y) == ota1.TRACK_PITCH and a < end and b > start:
+                    assert other not in sensitive, (name, other)
+    for side in (-1, 1):
+        order = sorted((x * side, net) for net, xs in trunks.items() for x in xs if x * side > 0)
+        for (_, one), (_, other) in zip(order, order[1:]):
+            assert not {one, other} & set(ota1.CLOCKS) or not {one, other} & sensitive, (one, other)
+
+
+def test_trunks_stand_in_mirror_image(monkeypatch):
+    _, trunks = routed_channels(monkeypatch)
+    for left, right in ota1.PAIRS:
+        if left in trunks:
+            assert trunks[right] == [-x for x in trunks[left]]
+    for net, xs in trunks.items():
+        if net not in ota1.MIRROR:
+            assert sorted(xs) == sorted(-x for x in xs), net
+
+
+def test_a_device_without_its_mirrored_partner_fails():
+    _, devices, _ = ota1.read_schematic(CASES / "ota1_lone_chopper.spice")
+    with pytest.raises(ValueError, match="no mirrored partner"):
+        ota1.make_rows(devices)
