@@ -3,8 +3,8 @@
 * ==========================================================================
 * phi1 = CLK and CLKD, phi2 = neither, so the non-overlap is the RC delay
 * of CLKD at both edges and needs no feedback loop. The chopper divider
-* passes its new state as phi1 rises, so CHA and CHB change 25 ns after
-* phi2 has opened.
+* passes its new state as phi1 rises, so CHA and CHB change 22 to 42 ns
+* after phi2 has opened.
 
 .subckt clkgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB LAT STB CHA CHB
 
@@ -13,8 +13,11 @@ XIN1 CLK   VSS VSS VDD VDD clkn  sky130_fd_sc_hd__inv_1
 XIN2 clkn  VSS VSS VDD VDD clki  sky130_fd_sc_hd__inv_2
 
 * non-overlap delay
-XRN  clki  clkrc VSS sky130_fd_pr__res_high_po_0p35 l=72        $ 68 kohm
-XCN  clkrc VSS   sky130_fd_pr__cap_mim_m3_1 w=14 l=14           $ 400 fF: 26 ns at tt, 20 ns at ff_cold, 47 ns at ss_cold
+* XDN1 switches below half supply, so the rising RC node reaches it
+* sooner and phi1 opens after a shorter wait than phi2: 22 against 33 ns
+* at ff_cold and 41 against 69 ns at ss_cold with the modulator's load.
+XRN  clki  clkrc VSS sky130_fd_pr__res_high_po_0p35 l=125       $ 118 kohm
+XCN  clkrc VSS   sky130_fd_pr__cap_mim_m3_1 w=14 l=14           $ 400 fF
 XDN1 clkrc VSS VSS VDD VDD clkdn sky130_fd_sc_hd__inv_1
 XDN2 clkdn VSS VSS VDD VDD clkd  sky130_fd_sc_hd__inv_1
 
@@ -35,11 +38,11 @@ XI2D p2rc  VSS VSS VDD VDD p2dn sky130_fd_sc_hd__inv_1
 XJ2D p2dn  VSS VSS VDD VDD p2di sky130_fd_sc_hd__inv_1
 
 * comparator strobes
-* LAT holds the latch from phi1d falling to phi1 rising. STB opens the
-* set-reset latches behind it for 2.7 ns (ff_cold) to 6.1 ns (ss_cold)
-* only, once the latch has decided, because a latch held for the rest of
-* the cycle can be flipped by the kick of the comparator's input and
-* threshold switches.
+* LAT holds the latch from phi1d falling to phi1 rising. STB rises with
+* LAT and opens the set-reset latches behind it for 2.7 ns (ff_cold) to
+* 6.1 ns (ss_cold) only, because a latch held for the rest of the cycle
+* can be flipped by the kick of the comparator's input and threshold
+* switches.
 XLT  p1i   p1di  VSS VSS VDD VDD lati  sky130_fd_sc_hd__nor2_1
 XR3D p1di  p1drc2 VSS sky130_fd_pr__res_high_po_0p35 l=19       $ 18 kohm
 XC3D p1drc2 VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10           $ 200 fF: 0.69 RC = 2.5 ns
@@ -83,7 +86,7 @@ XCB1 chbi  VSS VSS VDD VDD chbn sky130_fd_sc_hd__inv_1
 XCB2 chbn  VSS VSS VDD VDD chbd sky130_fd_sc_hd__inv_1
 
 * output drivers
-XBP1  VDD VSS p1i  P1   clkdrv8   $ about 2 pF of switch gates
+XBP1  VDD VSS p1i  P1   clkdrv8   $ 0.1 to 0.3 pF of gates and wiring
 XBP1B VDD VSS p1n  P1B  clkdrv8
 XBP2  VDD VSS p2i  P2   clkdrv8
 XBP2B VDD VSS p2n  P2B  clkdrv8
