@@ -27,6 +27,7 @@ UNITS = 4
 TRIM_BITS = 5
 CODES = 32
 SLEW_FROM = 22e-9       # s, 2 ns after the test step starts
+READS = range(2, 7)     # x1 read at the end of phi1 of cycles 2 to 6
 
 # --------------------------------------------------------------------------
 # Decks and ngspice
@@ -113,7 +114,7 @@ def capacitors(values):
 
     D(k) high puts positive unit k and the three other negative units on
     VREFP. TRIM bit b set puts its negative caps and the other bits'
-    positive caps on VTP.
+    positive caps on VTP. ctop is the mean of the two top-plate nodes.
     """
     negative_sum = sum(values[f"unit{k}_sn"] for k in range(UNITS)) / (UNITS - 1)
     positive_trim = sum(values[f"trim{b}_sp"] for b in range(TRIM_BITS)) / (TRIM_BITS - 1)
@@ -124,6 +125,7 @@ def capacitors(values):
         "ct_n": [values[f"trim{b}_sn"] for b in range(TRIM_BITS)],
         "cf1_p": values["cf1_sp"],
         "cf1_n": values["cf1_sn"],
+        "ctop": values["top1"],
     }
     parasitic_p = values["total1_sp"] - sum(caps["cs1_p"]) - caps["cf1_p"]
     parasitic_n = values["total1_sn"] - sum(caps["cs1_n"]) - caps["cf1_n"]
@@ -134,6 +136,9 @@ def capacitors(values):
     for name, value in caps.items():
         if min(np.atleast_1d(value)) <= 0:
             raise ValueError(f"capacitance {name} is not positive: {value}")
+    cs1 = (sum(caps["cs1_p"]) + sum(caps["cs1_n"])) / 2
+    if caps["ctop"] < cs1:
+        raise ValueError(f"the top-plate node reads {caps['ctop']:.4g} F, less than Cs1 ({cs1:.4g} F)")
     return caps
 
 
@@ -146,12 +151,80 @@ def beta1_of(caps):
     return feedback / (feedback + sum(caps["cs1_p"]) + sum(caps["cs1_n"]) + 2 * caps["cp1"])
 
 
-def trim_levels(caps, vt):
-    """Input-referred trim contribution of each code, V. A set bit adds, a clear one subtracts."""
+# --------------------------------------------------------------------------
+# Offset and trim
+# --------------------------------------------------------------------------
+
+
+def bit_signs(code):
+    """+1 for each set bit of a trim code, -1 for each clear one, LSB first."""
+    return [2 * ((code >> bit) & 1) - 1 for bit in range(TRIM_BITS)]
+
+
+def trim_weights(caps):
+    """Input-referred weight of each trim bit for 1 V between VTP and VCM, LSB first."""
     a1 = a1_of(caps)
-    weights = [(p / caps["cf1_p"] + n / caps["cf1_n"]) * vt / a1 for p, n in zip(caps["ct_p"], caps["ct_n"])]
-    return [sum((2 * ((code >> bit) & 1) - 1) * weight for bit, weight in enumerate(weights))
-            for code in range(CODES)]
+    return [(p / caps["cf1_p"] + n / caps["cf1_n"]) / a1 for p, n in zip(caps["ct_p"], caps["ct_n"])]
+
+
+def trim_levels(weights, vt):
+    """Input-referred trim contribution of each code, V. A set bit adds its weight, a clear one subtracts it."""
+    return [vt * float(np.dot(bit_signs(code), weights)) for code in range(CODES)]
+
+
+def read_codes(text, reads, vdd):
+    """{read: trim code} from the "code_N = b0 b1 b2 b3 b4" lines of the offset deck, levels in V."""
+    codes = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*code_(\d+)\s*=(.*)$", line)
+        if not match or int(match.group(1)) not in reads:
+            continue
+        read = int(match.group(1))
+        if read in codes:
+            raise ValueError(f"code_{read} printed twice")
+        try:
+            levels = [float(word) for word in match.group(2).split()]
+        except ValueError:
+            raise ValueError(f"code_{read}: unreadable levels {match.group(2).strip()!r}") from None
+        if len(levels) != TRIM_BITS:
+            raise ValueError(f"code_{read}: {len(levels)} bit levels")
+        if any(0.1 * vdd < level < 0.9 * vdd for level in levels):
+            raise ValueError(f"code_{read}: a trim bit is between levels ({levels})")
+        codes[read] = sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2)
+    missing = [f"code_{read}" for read in reads if read not in codes]
+    if missing:
+        raise ValueError(f"no figure {', '.join(missing)}")
+    return codes
+
+
+def trim_fit(values, codes, reads, vdd, scale, weights):
+    """Integrator leak, trim reference (V) and the offset of each chopper state (V) from single integrations.
+
+    x1 is read once a cycle, and each read is h (x1 + scale (offset +
+    vt level)) of the one before. h is what x1 keeps through a chopper
+    toggle, scale turns the input into one step of x1, the offset is that
+    of the chopper state read with x1, and the level that of the cycle's
+    code with the bit weights given for 1 V. The reads must fix all four.
+    """
+    states = [values[f"chop_{read}"] > vdd / 2 for read in reads]
+    for read, state, following in zip(reads, states, states[1:]):
+        if state == following:
+            raise ValueError(f"the chopper did not toggle between the reads of cycles {read} and {read + 1}")
+    rows = [[values[f"x1_{read}"], float(np.dot(bit_signs(codes[read]), weights)),
+             1.0 if high else 0.0, 0.0 if high else 1.0] for read, high in zip(reads[:-1], states)]
+    matrix = np.array(rows, dtype=float)
+    if np.linalg.matrix_rank(matrix) < 4:
+        raise ValueError("the trim reads do not fix the leak, the trim reference and both chopper states")
+    following = np.array([values[f"x1_{read}"] for read in reads[1:]])
+    solution, *_ = np.linalg.lstsq(matrix, following, rcond=None)
+    kept = float(solution[0])
+    if not 0.5 < kept < 1.01:
+        raise ValueError(f"x1 keeps {kept:.4g} of itself through a chopper toggle")
+    per_input = kept * scale
+    vt = float(solution[1]) / per_input
+    if not 0 < vt < 0.1:
+        raise ValueError(f"the trim reference reads {vt:.4g} V")
+    return 1.0 - kept, vt, float(solution[2]) / per_input, float(solution[3]) / per_input
 
 
 # --------------------------------------------------------------------------
@@ -200,17 +273,41 @@ def largest_slope(time, signal, start):
     return float(np.max(np.abs(slopes)))
 
 
+def folded_flicker(freqs, density):
+    """In-band power that a chopper at fs/2 brings down from a flicker density, V^2."""
+    return noise.log_interp(noise.FS / 2, freqs, density) * noise.BAND
+
+
 def ota1_noise(folder, cells_text):
-    """White density (V^2/Hz) and in-band flicker outside the choppers (V^2), input-referred."""
+    """ota1 noise at its input, estimates from .noise as the noise bench forms them.
+
+    White density (V^2/Hz), in-band flicker of the devices outside the
+    choppers (V^2), and the flicker density of those inside at fs/2 times
+    the band (V^2), which the chopper brings into band.
+    """
     inside = noise.inside_choppers(netlist.subckt_mosfets(cells_text, "ota1"))
     spectra = noise.read_raw(folder / "loops_noise.raw")
     freqs = spectra["frequency"]
-    thermal, _, flicker_outside = noise.device_densities(spectra, inside)
+    thermal, flicker_inside, flicker_outside = noise.device_densities(spectra, inside)
     white = noise.log_interp(noise.WHITE_AT, freqs, thermal)
     flicker = noise.integrate(freqs, flicker_outside, noise.LOWEST, noise.BAND)
-    if not (white > 0 and flicker > 0):
-        raise ValueError(f"ota1 noise is not positive: white {white}, flicker {flicker}")
-    return white, flicker
+    folded = folded_flicker(freqs, flicker_inside)
+    if not (white > 0 and flicker > 0 and folded > 0):
+        raise ValueError(f"ota1 noise is not positive: white {white}, flicker {flicker}, flicker at fs/2 {folded}")
+    return white, flicker, folded
+
+
+def swing_edge_gain(values):
+    """Lower of ota1's gains with its output held +0.5 and -0.5 V apart.
+
+    The deck reads no operating point at the holds, to save two solves. A
+    hold that the output cannot reach leaves ota1 in saturation, where its
+    gain falls below ten.
+    """
+    for side in ("high", "low"):
+        if not values[f"gain1_{side}"] > 10:
+            raise ValueError(f"ota1 has a gain of {values[f'gain1_{side}']:.3g} at the {side} swing edge")
+    return min(values["gain1_high"], values["gain1_low"])
 
 
 # --------------------------------------------------------------------------
@@ -238,8 +335,8 @@ def write_params(path, params, corner, seed):
         f"# {path.name}  loop model parameters, {corner}, {sample}",
         "# " + "=" * 74,
         "# Generated by model/characterise.py from the modulator's blocks at this",
-        "# corner. noise_white_ota1 and noise_flicker_inband are estimates from",
-        "# .noise with ota1's choppers held still.",
+        "# corner. noise_white_ota1, noise_flicker_inband and noise_flicker_fs2",
+        "# are estimates from .noise with ota1's choppers held still.",
         "",
     ]
     for name, value in params.items():
@@ -263,17 +360,17 @@ def characterise(target):
     names = ([f"unit{k}_{side}" for k in range(UNITS) for side in ("sp", "sn")]
              + [f"trim{b}_{side}" for b in range(TRIM_BITS) for side in ("sp", "sn")]
              + ["cf1_sp", "cf1_sn", "cf2_sp", "cf2_sn", "cs2_sp", "cs2_sn",
-                "total1_sp", "total1_sn", "total2_sp", "total2_sn"])
+                "total1_sp", "total1_sn", "total2_sp", "total2_sn", "top1"])
     caps = capacitors(figures(run_deck("caps", folder, header, cells), names))
     a1 = a1_of(caps)
 
     # amplifiers
-    names = ["vod1_op", "vod2_op", "vod3_op"]
+    names = ["vod1_op", "vod2_op", "vod3_op", "gain1_high", "gain1_low"]
     loops = figures(run_deck("loops", folder, header, cells), names)
     columns = read_columns(folder / "loops_ac.dat")
     gain1, gain2, gain3 = (low_frequency_gain(columns, stem) for stem in "123")
     step = read_columns(folder / "loops_step.dat")
-    white, flicker = ota1_noise(folder, cells.read_text())
+    white, flicker, folded = ota1_noise(folder, cells.read_text())
     (folder / "loops_noise.raw").unlink()
 
     # comparators and ladder
@@ -281,16 +378,14 @@ def characterise(target):
              + [f"cmp{k}_{part}" for k in range(UNITS) for part in ("w_low", "w_high", "pre_low", "pre_high")])
     quantizer = figures(run_deck("quantizer", folder, header, cells), names)
 
-    # offset at code 16
-    names = ["x1_first", "x1_last", "chop_first", "chop_last", "vt"]
-    offset = figures(run_deck("offset", folder, header, cells), names)
-    if (offset["chop_first"] > vdd / 2) != (offset["chop_last"] > vdd / 2):
-        raise ValueError("the two x1 reads fall in different chopper states")
-    if not 0 < offset["vt"] < 0.1:
-        raise ValueError(f"VTP - VCM reads {offset['vt']} V")
-    levels = trim_levels(caps, offset["vt"])
+    # offset, trim reference and leak, with x1 near balance
+    names = [f"{stem}_{read}" for read in READS for stem in ("x1", "chop")]
+    text = run_deck("offset", folder, header, cells)
     settled1 = 1 / (1 + 1 / (gain1 * beta1_of(caps)))
-    measured = (offset["x1_last"] - offset["x1_first"]) / (2 * a1 * settled1)
+    bits = trim_weights(caps)
+    leak, vt, offset_high, offset_low = trim_fit(figures(text, names), read_codes(text, READS, vdd), READS, vdd,
+                                                 a1 * settled1, bits)
+    levels = trim_levels(bits, vt)
 
     params = {"temperature_k": temperature, "vref": quantizer["vref"]}
     for side in ("p", "n"):
@@ -299,7 +394,9 @@ def characterise(target):
     params.update({"cf1_p": caps["cf1_p"], "cf1_n": caps["cf1_n"], "cp1": caps["cp1"],
                    "cs2": caps["cs2"], "cf2": caps["cf2"], "cp2": caps["cp2"]})
     params.update({
-        "gain_ota1": gain1,
+        "gain_ota1": swing_edge_gain(loops),
+        "chop_leak": leak,
+        "gain_ota1_balance": gain1,
         "gbw_ota1": unity_gain_bandwidth(columns, "1"),
         "slew_ota1": largest_slope(step["time"], step["slew1"], SLEW_FROM),
         "gain_ota2": gain2,
@@ -308,6 +405,8 @@ def characterise(target):
         "gain_sum": gain3,
         "noise_white_ota1": white,
         "noise_flicker_inband": flicker,
+        "noise_flicker_fs2": folded,
+        "ctop": caps["ctop"],
         "vos_ota1": loops["vod1_op"] * (1 + 1 / gain1),
         "vos_ota2": loops["vod2_op"] * (1 + 1 / gain2),
         "vos_sum": loops["vod3_op"] * (1 + 1 / gain3),
@@ -318,6 +417,7 @@ def characterise(target):
                                                     ("w_low", "w_high", "pre_low", "pre_high")), threshold)
     for k in range(UNITS):
         params[f"threshold_{k}"] = quantizer[f"threshold_{k}"]
+    params["trim_reference"] = vt
     for code, level in enumerate(levels):
         params[f"trim_level_{code:02d}"] = level
 
@@ -326,7 +426,7 @@ def characterise(target):
     # unit weights. It is taken out here to be counted once.
     weights = [(p / caps["cf1_p"] + n / caps["cf1_n"]) / 2 for p, n in zip(caps["cs1_p"], caps["cs1_n"])]
     mid_level = -quantizer["vref"] * (weights[0] + weights[1] - weights[2] - weights[3]) / a1
-    params["offset_untrimmed"] = measured - levels[16] - mid_level
+    params["offset_untrimmed"] = (offset_high + offset_low) / 2 - mid_level
     write_params(target, params, corner, seed)
 
 

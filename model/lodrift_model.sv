@@ -36,11 +36,11 @@ module lodrift_model (
   real temperature_k, vref;
   real cs1_p [0:3];
   real cs1_n [0:3];
-  real cf1_p, cf1_n, cp1, cs2, cf2, cp2;
-  real gain_ota1, gbw_ota1, slew_ota1;
+  real cf1_p, cf1_n, cp1, ctop, cs2, cf2, cp2;
+  real gain_ota1, gbw_ota1, slew_ota1, chop_leak;
   real gain_ota2, gbw_ota2, slew_ota2;
   real gain_sum;
-  real noise_white_ota1, noise_flicker_inband;
+  real noise_white_ota1, noise_flicker_inband, noise_flicker_fs2;
   real vos_ota1, vos_ota2, vos_sum;
   real vos_cmp [0:3];
   real threshold [0:3];
@@ -57,6 +57,7 @@ module lodrift_model (
   real cs1_total;             // both sides
   real a1, a2, beta1, beta2, tau1, tau2;
   real hold1, gain1, hold2, gain2, gain_summer;
+  real top_ratio;             // top-plate node over Cs1, one side
   real sigma1, sigma2;
 
   // ------------------------------------------------------------------------
@@ -109,18 +110,21 @@ module lodrift_model (
     cf1_p                = lookup("cf1_p");
     cf1_n                = lookup("cf1_n");
     cp1                  = lookup("cp1");
+    ctop                 = lookup("ctop");
     cs2                  = lookup("cs2");
     cf2                  = lookup("cf2");
     cp2                  = lookup("cp2");
     gain_ota1            = lookup("gain_ota1");
     gbw_ota1             = lookup("gbw_ota1");
     slew_ota1            = lookup("slew_ota1");
+    chop_leak            = lookup("chop_leak");
     gain_ota2            = lookup("gain_ota2");
     gbw_ota2             = lookup("gbw_ota2");
     slew_ota2            = lookup("slew_ota2");
     gain_sum             = lookup("gain_sum");
     noise_white_ota1     = lookup("noise_white_ota1");
     noise_flicker_inband = lookup("noise_flicker_inband");
+    noise_flicker_fs2    = lookup("noise_flicker_fs2");
     vos_ota1             = lookup("vos_ota1");
     vos_ota2             = lookup("vos_ota2");
     vos_sum              = lookup("vos_sum");
@@ -151,12 +155,16 @@ module lodrift_model (
     gain_summer = 1.0 / (1.0 + 1.0 / (gain_sum * BETA_SUM));
 
     // Input-referred noise a cycle: kT/C of both phases and sides, ota1
-    // white noise over the closed phi2 loop, and the in-band flicker of
-    // the devices outside the chopper spread white over fs/2 so that its
-    // in-band share is the .noise estimate.
-    sigma1 = $sqrt(4.0 * BOLTZMANN * temperature_k / cs1_total * 2.0
-                   + noise_white_ota1 * PI / 2.0 * beta1 * gbw_ota1
-                   + noise_flicker_inband * OSR);
+    // white noise over the closed phi2 loop, and the two flicker terms
+    // (devices outside the chopper in band, those inside at fs/2) spread
+    // white over fs/2 so that their in-band share is the .noise estimate.
+    // Noise charge lands on the whole top-plate node but reaches the input
+    // through Cs1, so kT/C grows by ctop/Cs1 and every ota1 term by its
+    // square.
+    top_ratio = 2.0 * ctop / cs1_total;
+    sigma1 = $sqrt(4.0 * BOLTZMANN * temperature_k / cs1_total * 2.0 * top_ratio
+                   + top_ratio * top_ratio * (noise_white_ota1 * PI / 2.0 * beta1 * gbw_ota1
+                                              + (noise_flicker_inband + noise_flicker_fs2) * OSR));
     sigma2 = $sqrt(4.0 * BOLTZMANN * temperature_k / (2.0 * cs2));
   end
 
@@ -216,6 +224,9 @@ module lodrift_model (
       x1 = x1 + settled(target1 - x1, tau1, slew_ota1);
     end
 
+    // The chopper toggles as phi1 rises, and ota1 gives up chop_leak of x1
+    // each time, which its gain with the choppers held still does not show.
+    x1 = x1 * (1.0 - chop_leak);
     chop = -chop;
     cycles++;
   end

@@ -10,15 +10,17 @@ module lodrift_cal_tb;
   // Settings
   // ------------------------------------------------------------------------
   localparam real PERIOD_NS    = 976.5625;
-  localparam int  LANES        = 4;
-  localparam int  CASES        = 22;
+  localparam int  NOISY_LANES  = 4;
+  localparam int  LANES        = NOISY_LANES + 2;
+  localparam int  FIXED_CASES  = 22;
+  localparam int  CASES        = FIXED_CASES + 11;
   localparam int  RESET_CYCLES = 4;
   localparam int  CYCLE_BUDGET = 700;
   localparam int  CYCLE_LIMIT  = 2 * CYCLE_BUDGET;
   localparam int  HOLD_CYCLES  = 200;
 
   // The bridge input stays on, so a search that fails to short it ends on
-  // a wrong code.
+  // a wrong code. The two noiseless lanes see it with opposite signs.
   localparam real VIN          = 0.2;
 
   // Threshold of the rule S <= 2, input-referred. S counts 0.5 V output
@@ -27,20 +29,25 @@ module lodrift_cal_tb;
 
   // Either decision is accepted within a margin of the threshold. It adds
   // the window term (x2 at the end of the window, within 0.25 V, over 8128),
-  // five sigma of noise on the ramp-weighted estimate (15 uV rms allowed,
-  // 11.6 uV from the design values of kT/C and ota1 noise), and two offsets
-  // whose sign the bench does not track: the chopped ota1 offset, which the
-  // alternating weights leave at vos_ota1/127, and the ota2 offset, which
-  // int2 integrates into vos_ota2/63.5.
+  // five sigma of noise on the ramp-weighted estimate in the noisy lanes
+  // (15 uV rms allowed, 11.6 uV from the design values of kT/C and ota1
+  // noise), and two offsets whose sign the bench does not track: the
+  // chopped ota1 offset, which the alternating weights leave at
+  // vos_ota1/127, and the ota2 offset, which int2 integrates into
+  // vos_ota2/63.5. The noiseless lanes keep the window term and the
+  // offsets alone, about 31 uV on the design values, so their cases 60 uV
+  // above or below a trim level tell the rule S <= 2 from S <= 0 and from
+  // S <= 3.
   localparam real WINDOW_TERM  = 0.25 / 8128.0;
   localparam real NOISE_TERM   = 5.0 * 15e-6;
+  localparam real NEAR_LEVEL   = 60e-6;
 
   // ------------------------------------------------------------------------
   // Cases: injected input offset (V)
   // ------------------------------------------------------------------------
   // 123 uV + k x 250 uV puts every trial halfway between nominal trim
   // levels. The others land on the threshold or beyond the trim range.
-  function automatic real case_offset(input int index);
+  function automatic real fixed_offset(input int index);
     case (index)
       0:       return  123e-6;
       1:       return    0.0;
@@ -68,6 +75,30 @@ module lodrift_cal_tb;
     endcase
   endfunction
 
+  // Cases past the fixed ones leave the input 60 uV above or below the
+  // trim level of a code, with the trim levels, untrimmed offset and
+  // middle DAC level of the parameter file. The trial that first sets the
+  // code's lowest set bit then sees exactly that residue.
+  function automatic int near_code(input int index);
+    case (index - FIXED_CASES)
+      0:       return 16;
+      1:       return  8;
+      2:       return  4;
+      3:       return  2;
+      4:       return  1;
+      5:       return 31;
+      6:       return 21;
+      7:       return 10;
+      8:       return 16;
+      9:       return  7;
+      default: return 26;
+    endcase
+  endfunction
+
+  function automatic real near_sign(input int index);
+    return (index - FIXED_CASES < 8) ? 1.0 : -1.0;
+  endfunction
+
   // ------------------------------------------------------------------------
   // Parameter file
   // ------------------------------------------------------------------------
@@ -92,15 +123,23 @@ module lodrift_cal_tb;
     return (value < 0.0) ? -value : value;
   endfunction
 
+  real dac_middle;
+
+  function automatic real case_offset(input int index);
+    int code;
+    if (index < FIXED_CASES) return fixed_offset(index);
+    code = near_code(index);
+    return near_sign(index) * NEAR_LEVEL - parameter_value("offset_untrimmed")
+         - parameter_value($sformatf("trim_level_%02d", code)) + dac_middle;
+  endfunction
+
   // ------------------------------------------------------------------------
-  // Lanes: one engine and one model for each noise seed
+  // Lanes: one engine and one model for each noise seed, and two without
   // ------------------------------------------------------------------------
   logic        clk   = 1'b0;
   logic        rst_n = 1'b0;
-  real         vin   = VIN;
   real         offset_now;
-  real         margin;
-  real         dac_middle;
+  real         offset_margin;
   event        case_start;
 
   wire  [4:0]  trim      [LANES];
@@ -113,9 +152,13 @@ module lodrift_cal_tb;
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
   for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+    localparam bit NOISY = lane < NOISY_LANES;
+
     logic [4:0] lane_trim;
     logic       lane_rst_int, lane_cal_short, lane_cal_done;
     logic [3:0] d;
+    real        vin = (NOISY || lane % 2 == 0) ? VIN : -VIN;
+    real        margin;
 
     lodrift_cal engine (
       .clk       (clk),
@@ -141,12 +184,13 @@ module lodrift_cal_tb;
     assign cal_short[lane] = lane_cal_short;
     assign cal_done[lane]  = lane_cal_done;
 
-    // The seed is written after the model's own initial block has read
-    // +seed, which the #0 guarantees.
+    // The seed and noise switch are written after the model's own initial
+    // block has read +seed and +noise, which the #0 guarantees.
     initial begin
       #0;
-      seed_of[lane] = 1 + lane;
-      model.seed    = seed_of[lane];
+      seed_of[lane] = NOISY ? 1 + lane : 0;
+      model.seed    = 1 + lane;
+      model.noise   = NOISY;
     end
 
     // Successive approximation on the model's static offsets. A set bit of
@@ -173,6 +217,7 @@ module lodrift_cal_tb;
     endfunction
 
     always @(case_start) begin
+      margin             = offset_margin + WINDOW_TERM + (NOISY ? NOISE_TERM : 0.0);
       model.offset_extra = offset_now;
       accepted[lane]     = search();
     end
@@ -195,8 +240,10 @@ module lodrift_cal_tb;
 
   task automatic fail(input int index, input int lane, input string what);
     failures++;
-    $display("FAIL case %0d offset %+.3f mV seed %0d: %s", index, case_offset(index) * 1e3,
-             seed_of[lane], what);
+    if (seed_of[lane] == 0)
+      $display("FAIL case %0d offset %+.3f mV noiseless lane %0d: %s", index, offset_now * 1e3, lane, what);
+    else
+      $display("FAIL case %0d offset %+.3f mV seed %0d: %s", index, offset_now * 1e3, seed_of[lane], what);
   endtask
 
   // ------------------------------------------------------------------------
@@ -216,9 +263,8 @@ module lodrift_cal_tb;
   initial begin
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "lodrift_cal_tb: no +params=FILE");
     #1;
-    margin = WINDOW_TERM + NOISE_TERM
-           + magnitude(parameter_value("vos_ota1")) / 127.0
-           + magnitude(parameter_value("vos_ota2")) / 63.5;
+    offset_margin = magnitude(parameter_value("vos_ota1")) / 127.0
+                  + magnitude(parameter_value("vos_ota2")) / 63.5;
 
     // With a shorted input the loop idles on the middle level, where units
     // 0 and 1 take VREFP and units 2 and 3 VREFN. Mismatch of the units
@@ -229,7 +275,8 @@ module lodrift_cal_tb;
     end
     dac_middle = parameter_value("vref") * (unit_weight[0] + unit_weight[1] - unit_weight[2] - unit_weight[3])
                / (unit_weight[0] + unit_weight[1] + unit_weight[2] + unit_weight[3]);
-    $display("threshold %.1f uV, margin %.1f uV, middle DAC level %+.1f uV", THRESHOLD * 1e6, margin * 1e6,
+    $display("threshold %.1f uV, margin %.1f uV with noise and %.1f uV without, middle DAC level %+.1f uV",
+             THRESHOLD * 1e6, (offset_margin + WINDOW_TERM + NOISE_TERM) * 1e6, (offset_margin + WINDOW_TERM) * 1e6,
              dac_middle * 1e6);
 
     for (int index = 0; index < CASES; index++) begin
@@ -275,8 +322,8 @@ module lodrift_cal_tb;
           fail(index, lane, $sformatf("trim %0d, accepted%s", trim[lane], code_list(accepted[lane])));
         held_trim[lane] = trim[lane];
       end
-      $display("case %0d offset %+.3f mV: trim%s, accepted%s", index, offset_now * 1e3, codes_text,
-               code_list(accepted[0]));
+      $display("case %0d offset %+.3f mV: trim%s, accepted%s with noise and%s without", index, offset_now * 1e3,
+               codes_text, code_list(accepted[0]), code_list(accepted[LANES - 1]));
 
       repeat (HOLD_CYCLES) begin
         @(posedge clk);

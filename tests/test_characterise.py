@@ -15,22 +15,52 @@ CASES = Path(__file__).resolve().parent / "cases"
 CAPS_NAMES = ([f"unit{k}_{side}" for k in range(4) for side in ("sp", "sn")]
               + [f"trim{b}_{side}" for b in range(5) for side in ("sp", "sn")]
               + ["cf1_sp", "cf1_sn", "cf2_sp", "cf2_sn", "cs2_sp", "cs2_sn",
-                 "total1_sp", "total1_sn", "total2_sp", "total2_sn"])
+                 "total1_sp", "total1_sn", "total2_sp", "total2_sn", "top1"])
+OFFSET_NAMES = [f"{stem}_{read}" for read in characterise.READS for stem in ("x1", "chop")]
 
-# capacitors behind tests/cases/characterise_caps.log
+# capacitors behind tests/cases/characterise_caps_top.log
 CS_P = [500e-15, 501e-15, 499e-15, 502e-15]
 CS_N = [498e-15, 500.5e-15, 503e-15, 497e-15]
 CT_P = [10e-15, 20.1e-15, 40e-15, 79.8e-15, 160.4e-15]
 CT_N = [10.2e-15, 19.9e-15, 40.3e-15, 80e-15, 159.6e-15]
 
 
+# leak, trim reference and chopper-state offsets behind tests/cases/characterise_offset.log,
+# whose reads use nominal_caps() and a scale of 0.999 at 1.8 V
+LEAK = 0.02
+VT = 0.0139
+OFFSET_HIGH = 300e-6
+OFFSET_LOW = -250e-6
+SCALE = 0.999
+VDD = 1.8
+
+
 def caps_case():
-    return characterise.capacitors(characterise.figures((CASES / "characterise_caps.log").read_text(), CAPS_NAMES))
+    return characterise.capacitors(characterise.figures((CASES / "characterise_caps_top.log").read_text(),
+                                                        CAPS_NAMES))
 
 
 def nominal_caps():
     return {"cs1_p": [500e-15] * 4, "cs1_n": [500e-15] * 4, "cf1_p": 2e-12, "cf1_n": 2e-12,
             "ct_p": [10e-15 * 2 ** bit for bit in range(5)], "ct_n": [10e-15 * 2 ** bit for bit in range(5)]}
+
+
+def offset_case():
+    text = (CASES / "characterise_offset.log").read_text()
+    return (characterise.figures(text, OFFSET_NAMES), characterise.read_codes(text, characterise.READS, VDD))
+
+
+def synthetic_reads(kept, vt, high, low, first_high=True, codes=(0, 0, 31, 31, 31)):
+    """Reads of the offset deck from the integrator that trim_fit assumes, with nominal_caps()."""
+    weights = characterise.trim_weights(nominal_caps())
+    values, code_of, x1, state = {}, {}, 4.1e-3, first_high
+    for read, code in zip(characterise.READS, codes):
+        values[f"x1_{read}"] = x1
+        values[f"chop_{read}"] = VDD if state else 0.0
+        code_of[read] = code
+        x1 = kept * (x1 + SCALE * ((high if state else low) + vt * np.dot(characterise.bit_signs(code), weights)))
+        state = not state
+    return values, code_of
 
 
 # --------------------------------------------------------------------------
@@ -91,7 +121,7 @@ def test_exit_status_fails():
 
 
 def test_clean_log_passes():
-    characterise.check_log((CASES / "characterise_caps.log").read_text(), 0, "caps.sp")
+    characterise.check_log((CASES / "characterise_caps_top.log").read_text(), 0, "caps.sp")
 
 
 def test_garbled_columns_fail():
@@ -126,11 +156,27 @@ def test_parasitics_are_the_mean_of_both_sides():
     assert caps["cp2"] == pytest.approx(0.81e-12, rel=1e-5)
 
 
+def test_top_plate_node():
+    assert caps_case()["ctop"] == pytest.approx(2.4015e-12)
+
+
 def test_negative_capacitance_fails():
-    values = characterise.figures((CASES / "characterise_caps.log").read_text(), CAPS_NAMES)
+    values = characterise.figures((CASES / "characterise_caps_top.log").read_text(), CAPS_NAMES)
     values["total1_sp"] = 1e-12
     with pytest.raises(ValueError, match="cp1"):
         characterise.capacitors(values)
+
+
+def test_top_plate_below_cs1_fails():
+    values = characterise.figures((CASES / "characterise_caps_top.log").read_text(), CAPS_NAMES)
+    values["top1"] = 1.9e-12
+    with pytest.raises(ValueError, match="top-plate"):
+        characterise.capacitors(values)
+
+
+def test_top_plate_figure_missing_fails():
+    with pytest.raises(ValueError, match="no figure top1"):
+        characterise.figures((CASES / "characterise_caps.log").read_text(), CAPS_NAMES)
 
 
 def test_nominal_coefficients():
@@ -140,8 +186,12 @@ def test_nominal_coefficients():
     assert characterise.beta1_of(caps) == pytest.approx(4 / 9)
 
 
+def levels_of(caps, vt=0.0139):
+    return characterise.trim_levels(characterise.trim_weights(caps), vt)
+
+
 def test_trim_levels_nominal():
-    levels = characterise.trim_levels(nominal_caps(), 0.0139)
+    levels = levels_of(nominal_caps())
     half = 2 * 10e-15 / 2e-12 * 0.0139
     assert levels[16] == pytest.approx(half)
     assert levels[15] == pytest.approx(-half)
@@ -150,22 +200,107 @@ def test_trim_levels_nominal():
     assert np.diff(levels) == pytest.approx([2 * half] * 31)
 
 
+def test_trim_levels_follow_the_reference():
+    assert levels_of(nominal_caps(), 0.007)[31] == pytest.approx(levels_of(nominal_caps(), 0.0139)[31] * 0.007 / 0.0139)
+
+
 def test_larger_cs_shrinks_the_trim():
     caps = nominal_caps()
     caps["cs1_p"] = [1000e-15] * 4
     caps["cs1_n"] = [1000e-15] * 4
-    assert characterise.trim_levels(caps, 0.0139)[31] == pytest.approx(characterise.trim_levels(
-        nominal_caps(), 0.0139)[31] / 2)
+    assert levels_of(caps)[31] == pytest.approx(levels_of(nominal_caps())[31] / 2)
 
 
 def test_one_bit_moves_its_own_codes():
     caps = nominal_caps()
     caps["ct_n"][4] *= 1.1
-    levels = characterise.trim_levels(caps, 0.0139)
-    reference = characterise.trim_levels(nominal_caps(), 0.0139)
+    levels = levels_of(caps)
+    reference = levels_of(nominal_caps())
     step = 10e-15 * 16 * 0.1 / 2e-12 * 0.0139
     assert levels[16] - reference[16] == pytest.approx(step)
     assert levels[15] - reference[15] == pytest.approx(-step)
+
+
+def test_bit_signs_are_lsb_first():
+    assert characterise.bit_signs(1) == [1, -1, -1, -1, -1]
+    assert characterise.bit_signs(16) == [-1, -1, -1, -1, 1]
+
+
+# --------------------------------------------------------------------------
+# Offset deck: codes, leak, trim reference and offsets
+# --------------------------------------------------------------------------
+
+def test_codes_of_the_offset_log():
+    _, codes = offset_case()
+    assert codes == {2: 0, 3: 0, 4: 31, 5: 31, 6: 31}
+
+
+def test_offset_log_gives_its_known_answer():
+    values, codes = offset_case()
+    leak, vt, high, low = characterise.trim_fit(values, codes, characterise.READS, VDD, SCALE,
+                                                characterise.trim_weights(nominal_caps()))
+    assert leak == pytest.approx(LEAK, abs=1e-6)
+    assert vt == pytest.approx(VT, rel=1e-4)
+    assert high == pytest.approx(OFFSET_HIGH, abs=0.01e-6)
+    assert low == pytest.approx(OFFSET_LOW, abs=0.01e-6)
+
+
+@pytest.mark.parametrize("first_high", [True, False])
+@pytest.mark.parametrize("kept, vt, high, low", [(0.98, 0.0139, 300e-6, -250e-6), (1.0, 0.007, -90e-6, 40e-6)])
+def test_fit_in_either_chopper_order(first_high, kept, vt, high, low):
+    values, codes = synthetic_reads(kept, vt, high, low, first_high)
+    leak, found, offset_high, offset_low = characterise.trim_fit(values, codes, characterise.READS, VDD, SCALE,
+                                                                 characterise.trim_weights(nominal_caps()))
+    assert leak == pytest.approx(1 - kept, abs=1e-9)
+    assert found == pytest.approx(vt, rel=1e-6)
+    assert (offset_high, offset_low) == pytest.approx((high, low), abs=1e-10)
+
+
+def test_scale_divides_the_reads():
+    values, codes = synthetic_reads(0.98, 0.0139, 300e-6, -250e-6)
+    weights = characterise.trim_weights(nominal_caps())
+    _, vt, _, _ = characterise.trim_fit(values, codes, characterise.READS, VDD, SCALE / 2, weights)
+    assert vt == pytest.approx(2 * 0.0139, rel=1e-6)
+
+
+def test_missed_chopper_toggle_fails():
+    values, codes = offset_case()
+    values["chop_5"] = values["chop_4"]
+    with pytest.raises(ValueError, match="did not toggle"):
+        characterise.trim_fit(values, codes, characterise.READS, VDD, SCALE, characterise.trim_weights(nominal_caps()))
+
+
+def test_one_code_throughout_fails():
+    values, codes = synthetic_reads(0.98, 0.0139, 300e-6, -250e-6, codes=(16,) * 5)
+    with pytest.raises(ValueError, match="do not fix"):
+        characterise.trim_fit(values, codes, characterise.READS, VDD, SCALE, characterise.trim_weights(nominal_caps()))
+
+
+def test_reversed_trim_fails():
+    values, codes = synthetic_reads(0.98, -0.0139, 300e-6, -250e-6)
+    with pytest.raises(ValueError, match="trim reference"):
+        characterise.trim_fit(values, codes, characterise.READS, VDD, SCALE, characterise.trim_weights(nominal_caps()))
+
+
+def test_code_between_levels_fails():
+    text = (CASES / "characterise_offset.log").read_text().replace("code_3 = 0 0 0 0 0", "code_3 = 0 0 0.9 0 0")
+    with pytest.raises(ValueError, match="between levels"):
+        characterise.read_codes(text, characterise.READS, VDD)
+
+
+@pytest.mark.parametrize("old, new", [("code_3 = 0 0 0 0 0", "code_3 = 0 0 0 0"),
+                                      ("code_3 = 0 0 0 0 0", "code_3 = 0 0 x 0 0"),
+                                      ("code_3 = 0 0 0 0 0", "")])
+def test_garbled_or_missing_code_fails(old, new):
+    text = (CASES / "characterise_offset.log").read_text().replace(old, new)
+    with pytest.raises(ValueError, match="code_3"):
+        characterise.read_codes(text, characterise.READS, VDD)
+
+
+def test_code_printed_twice_fails():
+    text = (CASES / "characterise_offset.log").read_text() + "code_4 = 0 0 0 0 0\n"
+    with pytest.raises(ValueError, match="twice"):
+        characterise.read_codes(text, characterise.READS, VDD)
 
 
 # --------------------------------------------------------------------------
@@ -209,6 +344,21 @@ def test_gain_below_one_fails():
     columns = {"real(gain2)": np.array([0.5]), "imag(gain2)": np.array([0.0])}
     with pytest.raises(ValueError):
         characterise.low_frequency_gain(columns, "2")
+
+
+def test_folded_flicker_of_a_one_over_f_density():
+    freqs = np.logspace(1, 8, 141)
+    assert characterise.folded_flicker(freqs, 2e-9 / freqs) == pytest.approx(2e-9 / 512e3 * 4e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("high, low", [(785.0, 1840.0), (1840.0, 785.0)])
+def test_swing_edge_gain_is_the_lower(high, low):
+    assert characterise.swing_edge_gain({"gain1_high": high, "gain1_low": low}) == pytest.approx(785.0)
+
+
+def test_saturated_swing_edge_fails():
+    with pytest.raises(ValueError, match="low swing edge"):
+        characterise.swing_edge_gain({"gain1_high": 785.0, "gain1_low": 3.2})
 
 
 def ramps(first, second):

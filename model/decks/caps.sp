@@ -7,6 +7,8 @@ caps  integrator capacitors from AC currents
 * currents into the summing-node sources, so each capacitor is read on
 * its own network with the kit's mismatch. The amplifiers sit on the
 * held nodes, so that their input capacitance is part of the parasitics.
+* The last run holds int1 in phi1 and reads the top-plate nodes from
+* their own VCMI source.
 .include ../../circuits/int1.spice
 .include ../../circuits/int2.spice
 
@@ -22,6 +24,7 @@ caps  integrator capacitors from AC currents
 vdd   vdd   0 {vdd}
 vvcm  vcm   0 {vcm}
 vvcmi vcmi  0 {vcmi}
+vcmi1 vcmi1 0 dc {vcmi} ac 0
 vvtp  vtp   0 dc {vcm + vt} ac 0
 vvrp  vrefp 0 dc {vcm + 0.5} ac 0
 vvrn  vrefn 0 {vcm - 0.5}
@@ -30,7 +33,7 @@ ibias vdd   ibias 10u
 xbias 0 ibias ib1 ib2 nc3 nc4 nc5 nc6 nc7 bias
 
 * --------------------------------------------------------------------------
-* Phase levels, phi2 with the chopper in state A
+* Phase levels, phi2 with the chopper in state A until the last run
 * --------------------------------------------------------------------------
 
 vp1   p1    0 0
@@ -64,7 +67,7 @@ vsn   sn    0 dc {vcmi} ac 0 180
 vop   outp  0 dc {vcm} ac 0
 von   outn  0 dc {vcm} ac 0 180
 
-xnet1 vdd 0 vcm vcm vcm vcmi vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
+xnet1 vdd 0 vcm vcm vcm vcmi1 vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
 + d0 d1 d2 d3 d0b d1b d2b d3b p1 p1b p1 p1b p2 p2b p2 p2b 0 0 sp sn outp outn int1_net
 xota1 vdd 0 ib1 sn sp outp outn vcm p1 p1b p2 p2b cha chb lg lg ota1
 
@@ -161,6 +164,21 @@ echo "total1_sp = $&total1_sp"
 echo "total1_sn = $&total1_sn"
 echo "total2_sp = $&total2_sp"
 echo "total2_sn = $&total2_sn"
+alter vsp acmag = 0
+alter vsn acmag = 0
+alter vsp2 acmag = 0
+alter vsn2 acmag = 0
+
+* top plates in phi1, both sides from VCMI: Cs1, the trim units, their
+* wiring and the switch diffusion
+alter vp1 dc = $&high
+alter vp1b dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $&high
+alter vcmi1 acmag = 1
+ac lin 1 100k 100k
+let top1 = -imag(i(vcmi1)) / omega / 2
+echo "top1 = $&top1"
 rusage all
 .endc
 .end

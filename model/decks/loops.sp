@@ -10,7 +10,9 @@ loops  amplifier figures in their own networks
 * controls at DC and are open above a few hertz. With the summing nodes
 * following the outputs at DC, each amplifier is in unity feedback there,
 * so its output difference at the operating point is its input offset.
-* ota1's choppers are frozen in state A, as .noise needs.
+* ota1's choppers are frozen in state A, as .noise needs. ota1's servo
+* subtracts vhold from the output difference, so that the last runs hold
+* its output at the edge of x1's swing.
 .include ../../circuits/int1.spice
 .include ../../circuits/int2.spice
 .include ../../circuits/summer.spice
@@ -48,8 +50,9 @@ xnet  vdd 0 inp inn vcm vcmi vrefp vrefn vtp 0 0 0 0 vdd
 xota  vdd 0 ib1 sna sp outp outn vcm 0 vdd vdd 0 vdd 0 cmc cmc ota1
 vts1  sna sn dc 0 ac 1 pulse(0 {step} 20n 1n 1n 1 2)
 
-esx   sxp 0 vol='v(vcmi) + 0.5 * (v(outp) - v(outn))'
-esn   sxn 0 vol='v(vcmi) - 0.5 * (v(outp) - v(outn))'
+vhold hold 0 0
+esx   sxp 0 vol='v(vcmi) + 0.5 * (v(outp) - v(outn) - v(hold))'
+esn   sxn 0 vol='v(vcmi) - 0.5 * (v(outp) - v(outn) - v(hold))'
 lsx   sxp sp 1e9
 lsn   sxn sn 1e9
 esc   sc  0 vol='vdd - 1.25 + 100 * (0.5 * (v(outp) + v(outn)) - v(vcm))'
@@ -136,6 +139,16 @@ let vod3 = v(wp)[0] - v(wn)[0]
 echo "vod1_op = $&vod1"
 echo "vod2_op = $&vod2"
 echo "vod3_op = $&vod3"
+
+* ota1's gain with its output held 0.5 V apart, each sign
+alter vhold dc = 0.5
+ac lin 1 100 100
+let edge = mag((v(outp) - v(outn)) / (v(sna) - v(sp)))
+echo "gain1_high = $&edge"
+alter vhold dc = -0.5
+ac lin 1 100 100
+let edge = mag((v(outp) - v(outn)) / (v(sna) - v(sp)))
+echo "gain1_low = $&edge"
 rusage all
 .endc
 .end

@@ -1,6 +1,6 @@
-offset  first integrator offset with the input shorted
+offset  first integrator offset, trim reference and chopper leak
 * ==========================================================================
-* offset.sp  int1 input-referred offset at trim code 16
+* offset.sp  int1 offset, trim reference and chopper leak
 * ==========================================================================
 .include ../../circuits/int1.spice
 
@@ -36,7 +36,7 @@ vic2  vdd ibc2 0
 vic3  vdd ibc3 0
 
 * --------------------------------------------------------------------------
-* Clock, DAC at y = 0, code 16, input short and one reset cycle
+* Clock, DAC at y = 0, input short and reset
 * --------------------------------------------------------------------------
 
 vclk  clks 0 pulse(0 {vdd} {tstart} 2n 2n {tclk / 2 - 2n} {tclk})
@@ -53,13 +53,24 @@ vd1b  d1b  0 0
 vd2b  d2b  0 {vdd}
 vd3b  d3b  0 {vdd}
 
-vt0   trim0 0 0
-vt1   trim1 0 0
-vt2   trim2 0 0
-vt3   trim3 0 0
-vt4   trim4 0 {vdd}
-vcal  cal   0 {vdd}
-vrst  rst   0 pwl(0 {vdd} {tstart + tclk + 20n} {vdd} {tstart + tclk + 22n} 0)
+vcal  cal  0 {vdd}
+vrst  rst  0 pwl(0 {vdd} {tstart + 20n} {vdd} {tstart + 22n} 0)
+
+* --------------------------------------------------------------------------
+* Trim code of each cycle
+* --------------------------------------------------------------------------
+* Cycle n starts at tstart + (n - 1) tclk, and the code changes 20 ns
+* later, while int1 samples, as the engine changes it. Cycles 1 to 5
+* integrate codes 31, 0, 0, 31 and 31 with no reset between, one cycle
+* each, so that x1 swings to about +4 mV, then to -4 mV and back.
+.param t2 = {tstart + tclk + 20n}
+.param t4 = {t2 + 2 * tclk}
+
+vt0   trim0 0 pwl(0 {vdd} {t2} {vdd} {t2 + 2n} 0 {t4} 0 {t4 + 2n} {vdd})
+vt1   trim1 0 pwl(0 {vdd} {t2} {vdd} {t2 + 2n} 0 {t4} 0 {t4 + 2n} {vdd})
+vt2   trim2 0 pwl(0 {vdd} {t2} {vdd} {t2 + 2n} 0 {t4} 0 {t4 + 2n} {vdd})
+vt3   trim3 0 pwl(0 {vdd} {t2} {vdd} {t2 + 2n} 0 {t4} 0 {t4 + 2n} {vdd})
+vt4   trim4 0 pwl(0 {vdd} {t2} {vdd} {t2 + 2n} 0 {t4} 0 {t4 + 2n} {vdd})
 
 xint  vdd 0 ib1 inp inn vcm vcmi vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
 + d0 d1 d2 d3 d0b d1b d2b d3b p1 p1b p1d p1db p2 p2b p2d p2db cha chb rst cal x1p x1n int1
@@ -69,11 +80,10 @@ cl1n  x1n  0 420f
 * --------------------------------------------------------------------------
 * Operating point
 * --------------------------------------------------------------------------
-* The run starts in phi2 of a reset cycle. The summing nodes start at VCMI
-* and the common-mode control from a servo that opens 1 ns into the run.
-* The chopper divider starts in its other state, so that both reads fall
-* in the chopper state of the trim benches' reads. At ff_cold the two
-* states read 12 uV apart.
+* The run starts in phi2 with the integrators in reset, which ends 20 ns
+* into the first cycle. The summing nodes start at VCMI, the chopper
+* divider in a set state, and the common-mode control from a servo that
+* opens 1 ns into the run.
 
 .ic v(xint.sp)={vcmi} v(xint.sn)={vcmi} v(xclk.chq)={vdd}
 esrv  srv 0 vol='vdd - 1.25 + 100 * (0.5 * (v(x1p) + v(x1n)) - v(vcm))'
@@ -83,28 +93,35 @@ vgsrv gsrv 0 pwl(0 1 1n 1 2n 0)
 
 * Gear, because with the trapezoidal method a step across phi2's falling
 * edge flipped the divider's master latch at ff_cold with one mismatch
-* seed, and the two reads then fell in different chopper states.
+* seed, and because trapezoidal steps moved single trim reads by up to
+* 100 uV at ff_cold.
 .option method=gear
 
-* x1 is read at the end of phi1 of the first cycle after the reset and two
-* cycles later. The two integrations between fall in opposite chopper
-* states, so the chopped ota1 offset cancels from the difference.
+* x1 and the code are read at the end of phi1 of cycles 2 to 6. Each step
+* of x1 is one integration, in the chopper state read with it. The first
+* integration after the reset is left out, since it read up to 13 uV off
+* the later ones at ff_cold.
 .control
 set noaskquit
-save v(x1p) v(x1n) v(vtp) v(vcm) v(cha)
-let tstop = tstart + 3.5 * tclk
+save v(x1p) v(x1n) v(cha) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+let tstop = tstart + 5.5 * tclk
 tran 20n $&tstop 0 50n
 let x1 = v(x1p) - v(x1n)
-let ta = tstart + 1.45 * tclk
-let tb = tstart + 3.45 * tclk
-meas tran x1_first find x1 at=$&ta
-meas tran x1_last find x1 at=$&tb
-meas tran chop_first find v(cha) at=$&ta
-meas tran chop_last find v(cha) at=$&tb
-meas tran vtp_op find v(vtp) at=0
-meas tran vcm_op find v(vcm) at=0
-let vt = vtp_op - vcm_op
-echo "vt = $&vt"
+let n = 2
+while n <= 6
+  let t = tstart + (n - 0.55) * tclk
+  meas tran x1_now find x1 at=$&t
+  meas tran chop_now find v(cha) at=$&t
+  echo "x1_$&n = $&x1_now"
+  echo "chop_$&n = $&chop_now"
+  meas tran bit0 find v(trim0) at=$&t
+  meas tran bit1 find v(trim1) at=$&t
+  meas tran bit2 find v(trim2) at=$&t
+  meas tran bit3 find v(trim3) at=$&t
+  meas tran bit4 find v(trim4) at=$&t
+  echo "code_$&n = $&bit0 $&bit1 $&bit2 $&bit3 $&bit4"
+  let n = n + 1
+end
 rusage all
 .endc
 .end
