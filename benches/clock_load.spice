@@ -13,7 +13,7 @@
 .subckt clock_load VDD VSS VCM VCMI P1 P1B P1D P1DB P2 P2B P2D P2DB LAT STB CHA CHB
 XI1 VDD VSS VCM VCMI P1 P1B P1D P1DB P2 P2B P2D P2DB CHA CHB clock_load_int1
 XI2 VDD VSS VCM VCMI P1 P1B P1D P1DB P2 P2B P2D P2DB clock_load_int2
-XSU VDD VSS VCM VCMI P1 P1B P2 P2B clock_load_summer
+XSU VDD VSS VCM VCMI P1 P1B P2 P2B P2D clock_load_summer
 XQ  VDD VSS VCMI P1B P2 P2B LAT STB clock_load_quantizer
 XW  VSS P1 P1B P1D P1DB P2 P2B P2D P2DB LAT STB CHA CHB clock_wiring
 .ends clock_load
@@ -25,8 +25,8 @@ XW  VSS P1 P1B P1D P1DB P2 P2B P2D P2DB LAT STB CHA CHB clock_wiring
 .subckt clock_load_int1 VDD VSS VCM VCMI P1 P1B P1D P1DB P2 P2B P2D P2DB CHA CHB
 
 * top-plate switches
-XT1 VCMI P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XT2 VCMI P2 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XT1 VCMI P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=12
+XT2 VCMI P2 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=12
 
 * input select and DAC decode
 XSI  P1DB VSS VSS VSS VDD VDD sin  sky130_fd_sc_hd__nor2_1
@@ -56,46 +56,46 @@ XOTA VDD VSS VCM VCMI P1 P1B P2 P2B CHA CHB clock_load_ota1
 .subckt clock_load_ota1 VDD VSS VCM VCMI P1 P1B P2 P2B CHA CHB
 
 * common-mode feedback switches
-XS1N VCM  P1  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-XS5  VCMI P1  VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XS1N VCM  P1  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
+XS5  VCMI P1  VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
 XS1P VCM  P1B VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XS5P VCMI P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-XS3N VCM  P2  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-XS7  VCMI P2  VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XS3N VCM  P2  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
+XS7  VCMI P2  VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
 XS3P VCM  P2B VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XS7P VCMI P2B VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 
-* input and output choppers
-XSIA VCMI CHA VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-XSIB VCMI CHB VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-XSOA VCMI CHA VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XSOB VCMI CHB VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* input and output choppers, 0.65 um fingers
+XSIA VCMI CHA VCMI VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=6
+XSIB VCMI CHB VCMI VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=6
+XSOA VCMI CHA VCMI VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=12
+XSOB VCMI CHB VCMI VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=12
 
 * chopper gate inverters and the load chopper behind them
 XVAP CHAN CHA VDD VDD sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XVAN CHAN CHA VSS VSS sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVAN CHAN CHA VSS VSS sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XVBP CHBN CHB VDD VDD sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XVBN CHBN CHB VSS VSS sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVBN CHBN CHB VSS VSS sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XSPA VDD  CHAN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 XSPB VDD  CHBN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 
 * extracted wiring
-CWP1    P1   VSS  4.1f
-CWP1P2  P1   P2   2.7f
-CWP1B   P1B  VSS  10.7f
-CWP1BB  P1B  P2B  4.9f
-CWP2    P2   VSS  6.4f
-CWP2B   P2B  VSS  12.9f
-CWCA    CHA  VSS  15.8f
-CWCACB  CHA  CHB  14.9f
-CWCAAN  CHA  CHAN 6.3f
-CWCABN  CHA  CHBN 10.7f
-CWCB    CHB  VSS  21.1f
-CWCBAN  CHB  CHAN 5.9f
-CWCBBN  CHB  CHBN 6.9f
-CWAN    CHAN VSS  21.2f
-CWANBN  CHAN CHBN 13.8f
-CWBN    CHBN VSS  19.3f
+CWP1    P1   VSS  9.9f
+CWP1P2  P1   P2   11.4f
+CWP1B   P1B  VSS  16.7f
+CWP1BB  P1B  P2B  11.9f
+CWP2    P2   VSS  16.3f
+CWP2B   P2B  VSS  22.8f
+CWCA    CHA  VSS  41.1f
+CWCACB  CHA  CHB  56.2f
+CWCAAN  CHA  CHAN 0.8f
+CWCABN  CHA  CHBN 33.6f
+CWCB    CHB  VSS  81.5f
+CWCBAN  CHB  CHAN 0.5f
+CWCBBN  CHB  CHBN 1.0f
+CWAN    CHAN VSS  49.8f
+CWANBN  CHAN CHBN 49.7f
+CWBN    CHBN VSS  31.1f
 .ends clock_load_ota1
 
 * --------------------------------------------------------------------------
@@ -125,17 +125,12 @@ XS3P VCM  P2B  VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0
 * Summer: summer_net and the sumamp common-mode feedback and reset
 * --------------------------------------------------------------------------
 
-.subckt clock_load_summer VDD VSS VCM VCMI P1 P1B P2 P2B
+.subckt clock_load_summer VDD VSS VCM VCMI P1 P1B P2 P2B P2D
 
-* u switch decode, CAL low
-XSU P1B VSS VSS VSS VDD VDD su sky130_fd_sc_hd__nor2_1
-XSV P2B VDD VSS VSS VDD VDD sv sky130_fd_sc_hd__nand2_1
-
-* x1 and x2 branches, six units of 100 fF
-XUSN VCM  P1  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
-XUSP VCM  P1B VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
-XUCN VCM  P2  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
-XUCP VCM  P2B VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+* input and VCM phase decode, CAL low
+XSX P2 P2D VSS VSS VDD VDD sx sky130_fd_sc_hd__nor2_1
+XSC P2 P2D VSS VSS VDD VDD scb sky130_fd_sc_hd__nand2_1
+XSU P2 P2D VSS VSS VSS VDD VDD su sky130_fd_sc_hd__nor3_1
 
 * output, summing-node and first-stage reset
 XRS  VCMI P2  VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
@@ -193,7 +188,7 @@ CWP1D  P1D  VSS 30f   $ int1, int2
 CWP1DB P1DB VSS 30f
 CWP2   P2   VSS 60f   $ int1, int2, summer, quantizer
 CWP2B  P2B  VSS 60f
-CWP2D  P2D  VSS 30f   $ int1, int2
+CWP2D  P2D  VSS 45f   $ int1, int2, summer
 CWP2DB P2DB VSS 30f
 CWLAT  LAT  VSS 15f   $ quantizer
 CWSTB  STB  VSS 15f

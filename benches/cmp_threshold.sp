@@ -102,7 +102,7 @@ RX2P  VMID  X2P   30k
 RX2N  VMID  X2N   30k
 
 VCAL  CAL   0  0
-XSU   VDD 0 IBS UP UN X1P X1N X2P X2N VCM VCMI P1 P1B P2 P2B CAL WP WN summer
+XSU   VDD 0 IBS UP UN X1P X1N X2P X2N VCM VCMI P1 P1B P2 P2B P2D CAL WP WN summer
 
 * The summer's common-mode control floats at DC. A servo holds it where
 * the output common mode sits at VCM until 1 ns into the run, so the run

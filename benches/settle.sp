@@ -96,7 +96,7 @@ xd3b s3 0 0 vdd vdd d3b sky130_fd_sc_hd__inv_1
 xi1 vdd 0 ib1 inp inn vcm vcmi vrefp vrefn vtp trim0 trim1 trim2 trim3 trim4
 + d0 d1 d2 d3 d0b d1b d2b d3b p1 p1b p1d p1db p2 p2b p2d p2db cha chb rst cal x1p x1n int1
 xi2 vdd 0 ib2 x1p x1n vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rst x2p x2n int2
-xsu vdd 0 ibs inp inn x1p x1n x2p x2n vcm vcmi p1 p1b p2 p2b cal wp wn summer
+xsu vdd 0 ibs inp inn x1p x1n x2p x2n vcm vcmi p1 p1b p2 p2b p2d cal wp wn summer
 
 * x1 routing, the modulator's wire estimate
 cwx1p x1p 0 30f

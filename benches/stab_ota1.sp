@@ -69,7 +69,7 @@ icp   0     cmo    dc 0 ac 0
 
 * next stages, loading x1 as in the modulator
 xint2 vdd 0 ib2 outp outn vcm vcmi g1 g1b g1 g1b g2 g2b g2 g2b grs x2p x2n int2
-xsum  vdd 0 ibs inp inn outp outn x2p x2n vcm vcmi g1 g1b g2 g2b 0 wp wn summer
+xsum  vdd 0 ibs inp inn outp outn x2p x2n vcm vcmi g1 g1b g2 g2b g2 0 wp wn summer
 
 * --------------------------------------------------------------------------
 * Operating point servos

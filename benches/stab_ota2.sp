@@ -56,7 +56,7 @@ xnet VDD 0 x1 x1 VCM VCMI g1 g1b g1 g1b g2 g2b g2 g2b grs outp outn sp sn int2_n
 vx1  x1 0 {vcm}
 
 * summer on x2, bridge input and x1 at the common mode
-xsum VDD 0 ibs VCM VCM VCM VCM outp outn VCM VCMI g1 g1b g2 g2b 0 wp wn summer
+xsum VDD 0 ibs VCM VCM VCM VCM outp outn VCM VCMI g1 g1b g2 g2b g2 0 wp wn summer
 
 * operating point servos
 esx  sxp 0 vol='v(VCMI) - 0.5*(v(outpa) - v(outna))'

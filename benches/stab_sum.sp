@@ -60,7 +60,7 @@ vgp vgl  vgs   dc 0 ac {vinj*cg}
 igp 0 vgs      dc 0 ac {iinj*cg}
 
 * network, integrator outputs at the common mode
-xnet VDD 0 up un VCM VCM VCM VCM VCM VCMI g1 g1b g2 g2b 0 outp outn sp sn summer_net
+xnet VDD 0 up un VCM VCM VCM VCM VCM VCMI g2 g2b g2 0 outp outn sp sn summer_net
 
 * input from the bridge
 vin  ins 0 {vcm}

@@ -14,8 +14,10 @@ VDD   VDD   0  {vdd}
 VMID  MID   0    {vdd/2}
 VLEV  LVL   MID  0
 
-* n 2/0.15 with p 4/0.35: int1 input, CAL_SHORT, int1 output reset
-XAN   LVL  VDD  SA   0    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* n 3 x 0.65/0.15 with p 4/0.35: int1 input, CAL_SHORT, int1 output reset
+XANA  LVL  VDD  SA   0    sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XANB  LVL  VDD  SA   0    sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XANC  LVL  VDD  SA   0    sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XAP   LVL  0    SA   VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VSA   SA   LVL  1m
 
@@ -38,7 +40,12 @@ VSD   SD   LVL  1m
 * Top-plate switches to VCMI, in series with the sampling switches
 * --------------------------------------------------------------------------
 VCMI  CMI   0    {vdd/2 - 0.4375}
-XT4   CMI  VDD  ST4  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ int1
+XT4A  CMI  VDD  ST4  0    sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ int1, six fingers
+XT4B  CMI  VDD  ST4  0    sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XT4C  CMI  VDD  ST4  0    sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XT4D  CMI  VDD  ST4  0    sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XT4E  CMI  VDD  ST4  0    sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XT4F  CMI  VDD  ST4  0    sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 VST4  ST4  CMI  1m
 XT1   CMI  VDD  ST1  0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ int2
 VST1  ST1  CMI  1m

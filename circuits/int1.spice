@@ -123,7 +123,7 @@ CWTN  TOPN VSS 40f
 * --------------------------------------------------------------------------
 .subckt dacunit VDD VSS IN VCM VREFP VREFN TOP SIN SINB SCAL SCALB HIGHB LOW
 XC   TOP bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66                                                  $ 500 fF, sigma(dC/C) 0.03%
-XINA   bot SIN IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 9 kohm with the pfet at ss_cold, 0.3 to 1.3 V
+XINA   bot SIN IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 11 kohm with the pfet at ss_cold, 0.3 to 1.3 V
 XINB   bot SIN IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XINC   bot SIN IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XIP  bot SINB  IN    VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

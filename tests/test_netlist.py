@@ -18,7 +18,7 @@ spec.loader.exec_module(noise_post)
 SCHEMATIC = (ROOT / "circuits" / "ota1.spice").read_text()
 CHOPPED_BY_NAME = ({f"xmia{index}" for index in range(1, 6)} | {f"xmib{index}" for index in range(1, 6)}
                    | {f"xmns{side}{index}" for side in "ab" for index in range(1, 9)}
-                   | {f"xmpl{side}{index}" for side in "np" for index in range(1, 5)})
+                   | {f"xmpl{side}{index}" for side in "np" for index in range(1, 9)})
 
 # renumbered, split, flipped and prefixed as an extraction may leave it
 EXTRACTED = """\
@@ -47,7 +47,7 @@ X13 x1_ap x1_bp sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85
 # reading
 def test_schematic_gives_every_mosfet():
     devices = netlist.subckt_mosfets(SCHEMATIC, "ota1")
-    assert len(devices) == 142
+    assert len(devices) == 207
     pair = next(device for device in devices if device.name == "xmia1")
     assert (pair.drain, pair.gate, pair.source, pair.bulk) == ("fa", "ga", "tail", "tail")
 

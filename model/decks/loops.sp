@@ -83,7 +83,7 @@ ls2c  s2c xota2.cmc 1e9
 ibias3 vdd ibias3 10u
 xbias3 0 ibias3 nc31 nc32 ibs nc34 nc35 nc36 nc37 bias
 
-xnet3 vdd 0 vcm vcm vcm vcm vcm vcm vcm vcmi vdd 0 0 vdd 0 wp wn sp3 sn3 summer_net
+xnet3 vdd 0 vcm vcm vcm vcm vcm vcm vcm vcmi 0 vdd 0 0 wp wn sp3 sn3 summer_net
 xsum  vdd 0 ibs sn3a sp3 wp wn vcm vdd 0 0 vdd sumamp
 vts3  sn3a sn3 dc 0 ac 1
 
