@@ -13,12 +13,14 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tools"))
 import bitstream  # noqa: E402
 import characterise  # noqa: E402
+import fingers  # noqa: E402
 import simulate  # noqa: E402
 import spectrum  # noqa: E402
 
 DECK = ROOT / "benches" / "dcmean.sp"
 STROBE = ROOT / "benches" / "dcmean_strobe.sp"
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
+CELLS = "cells_merged.spice"
 
 
 def flattened(path):
@@ -33,20 +35,25 @@ def flattened(path):
     return lines
 
 
-def deck(folder, vin, tlat):
-    """The bench deck at this corner: kit header, leaf cells, parents, bench."""
-    title, *body = DECK.read_text().splitlines()
-    lines = [title, ".include header.spice", ".include cells.spice"]
+def bench_lines(source):
+    """A bench deck with the kit header, the merged cells and its own includes written in place."""
+    title, *body = source.read_text().splitlines()
+    lines = [title, ".include header.spice", f".include {CELLS}"]
     for line in body:
         match = INCLUDE.match(line.strip())
-        if match:
-            lines += flattened((DECK.parent / match.group(1)).resolve())
-        elif re.match(r"^\.param\s+vin\s*=", line, re.IGNORECASE):
-            lines.append(f".param vin={vin}")
+        lines += flattened((source.parent / match.group(1).strip("'\"")).resolve()) if match else [line]
+    return lines
+
+
+def deck(folder, vin, tlat):
+    """The bench deck at this corner: kit header, leaf cells, parents, bench."""
+    lines = []
+    for line in bench_lines(DECK):
+        if re.match(r"^\.param\s+vin\s*=", line, re.IGNORECASE):
+            line = f".param vin={vin}"
         elif re.match(r"^\.param\s+tlat\s*=", line, re.IGNORECASE):
-            lines.append(f".param tlat={tlat:.3f}n")
-        else:
-            lines.append(line)
+            line = f".param tlat={tlat:.3f}n"
+        lines.append(line)
     path = folder / "run.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -67,8 +74,7 @@ def ngspice(folder, name):
 
 def strobe_delay(folder):
     """LAT rise after the falling clock edge (ns), from clkgen alone at this corner."""
-    title, *body = STROBE.read_text().splitlines()
-    (folder / "strobe.sp").write_text("\n".join([title, ".include header.spice", ".include cells.spice", *body]) + "\n")
+    (folder / "strobe.sp").write_text("\n".join(bench_lines(STROBE)) + "\n")
     delay = characterise.figures(ngspice(folder, "strobe"), ["lat_after_ns"])["lat_after_ns"]
 
     # the deck's breakpoints before LAT need it more than 3 ns after the edge
@@ -89,6 +95,15 @@ for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
     if source.resolve() != target.resolve():
         target.write_text(source.read_text())
 
+# merged fingers
+# The characterisation reads the netlist that SIGNOFF_NETLIST names, so it
+# takes the merged one too. The merge refuses a run with a mismatch seed.
+try:
+    fingers.merge_cells(folder / "cells.spice", folder / CELLS)
+except fingers.NetlistError as error:
+    raise SystemExit(f"merging fingers: {error}")
+os.environ["SIGNOFF_NETLIST"] = str(folder / CELLS)
+
 # ----------------------------------------------------------------------------
 # Transistors
 # ----------------------------------------------------------------------------
@@ -99,6 +114,10 @@ text = ngspice(folder, "run")
 for line in text.splitlines():
     if line.startswith("tran_points"):
         print(line.strip())
+iterations = re.search(r"^Transient iterations = (\d+)", text, re.MULTILINE)
+if not iterations:
+    raise SystemExit("run.log holds no transient iteration count")
+print(f"diag_newton_iterations = {iterations[1]}")
 
 post = subprocess.run([sys.executable, str(ROOT / "benches" / "dcmean_post.py")], capture_output=True, text=True)
 sys.stdout.write(post.stdout)

@@ -1,0 +1,5 @@
+* fingers_garbled.spice  an extracted finger cut short
+.subckt garbled D G S B
+X0 D G S B sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X1 D G sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+.ends garbled
