@@ -130,7 +130,6 @@ XS3P VCM  P2B  VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0
 * input and VCM phase decode, CAL low
 XSX P2 P2D VSS VSS VDD VDD sx sky130_fd_sc_hd__nor2_1
 XSC P2 P2D VSS VSS VDD VDD scb sky130_fd_sc_hd__nand2_1
-XSU P2 P2D VSS VSS VSS VDD VDD su sky130_fd_sc_hd__nor3_1
 
 * output, summing-node and first-stage reset
 XRS  VCMI P2  VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3

@@ -45,14 +45,15 @@ def bench_lines(source):
     return lines
 
 
-def deck(folder, vin, tlat):
+def deck(folder, vin, timing):
     """The bench deck at this corner: kit header, leaf cells, parents, bench."""
     lines = []
     for line in bench_lines(DECK):
         if re.match(r"^\.param\s+vin\s*=", line, re.IGNORECASE):
             line = f".param vin={vin}"
-        elif re.match(r"^\.param\s+tlat\s*=", line, re.IGNORECASE):
-            line = f".param tlat={tlat:.3f}n"
+        for name, value in timing.items():
+            if re.match(rf"^\.param\s+{name}\s*=", line, re.IGNORECASE):
+                line = f".param {name}={value:.3f}n"
         lines.append(line)
     path = folder / "run.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -72,15 +73,20 @@ def ngspice(folder, name):
     return text
 
 
-def strobe_delay(folder):
-    """LAT rise after the falling clock edge (ns), from clkgen alone at this corner."""
+def clock_timing(folder):
+    """Rise of LAT and phi2 after the falling clock edge and of phi1 after the rising one (ns),
+    from clkgen alone at this corner."""
     (folder / "strobe.sp").write_text("\n".join(bench_lines(STROBE)) + "\n")
-    delay = characterise.figures(ngspice(folder, "strobe"), ["lat_after_ns"])["lat_after_ns"]
+    found = characterise.figures(ngspice(folder, "strobe"), ["lat_after_ns", "p2_after_ns", "p1_after_ns"])
+    timing = {"tlat": found["lat_after_ns"], "tp2": found["p2_after_ns"], "tp1": found["p1_after_ns"]}
 
-    # the deck's breakpoints before LAT need it more than 3 ns after the edge
-    if not 3 < delay < 40:
-        raise SystemExit(f"LAT rise of the clkgen run out of range: {delay} ns")
-    return delay
+    # the deck's breakpoints stay in order only in these ranges
+    if not 3 < timing["tlat"] < 40:
+        raise SystemExit(f"LAT rise of the clkgen run out of range: {timing['tlat']} ns")
+    for name in ("tp2", "tp1"):
+        if not timing["tlat"] + 6 < timing[name] < 200:
+            raise SystemExit(f"phase rise of the clkgen run out of range: {name} = {timing[name]} ns")
+    return timing
 
 
 parser = argparse.ArgumentParser()
@@ -107,9 +113,11 @@ os.environ["SIGNOFF_NETLIST"] = str(folder / CELLS)
 # ----------------------------------------------------------------------------
 # Transistors
 # ----------------------------------------------------------------------------
-tlat = strobe_delay(folder)
-print(f"diag_lat_after_ns = {tlat:.3f}")
-deck(folder, vin, tlat)
+timing = clock_timing(folder)
+print(f"diag_lat_after_ns = {timing['tlat']:.3f}")
+print(f"diag_p2_after_ns = {timing['tp2']:.3f}")
+print(f"diag_p1_after_ns = {timing['tp1']:.3f}")
+deck(folder, vin, timing)
 text = ngspice(folder, "run")
 for line in text.splitlines():
     if line.startswith("tran_points"):

@@ -67,9 +67,19 @@ vrst rst 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease + 2n} 0
 * 3 ns after. LAT rises 7.4 ns (ff_cold) to 15.8 ns (ss_cold) after the
 * edge, so dcmean.py sets tlat from a short clkgen run at the bench's
 * corner.
+*
+* The chopper divider's latches open as phi2 and phi1 rise. A trapezoidal
+* step of 3 to 7 ns across either edge let Newton's method settle a latch
+* in its other state, so the step is also held at 0.5 ns from 3 ns before
+* each rise to 1 ns after. The same clkgen run gives tp2, the rise of phi2
+* after the falling clock edge, and tp1, that of phi1 after the rising one.
 .param tlat  = 9.6n
+.param tp2   = 44n
+.param tp1   = 31n
 .param tedge = {tramp + tclk / 2}
 .param tpre  = {(tlat - 3n) / 8}
+.param tphi2 = {tedge + tp2}
+.param tphi1 = {tedge + tclk / 2 + tp1}
 vbrk brk 0 pwl(0 0 {tedge + 2n} 0
 + {tedge + 2n + tpre} 0 {tedge + 2n + 2 * tpre} 0 {tedge + 2n + 3 * tpre} 0 {tedge + 2n + 4 * tpre} 0
 + {tedge + 2n + 5 * tpre} 0 {tedge + 2n + 6 * tpre} 0 {tedge + 2n + 7 * tpre} 0 {tedge + tlat - 1n} 0
@@ -77,6 +87,8 @@ vbrk brk 0 pwl(0 0 {tedge + 2n} 0
 + {tedge + tlat + 0.1n} 0 {tedge + tlat + 0.2n} 0 {tedge + tlat + 0.3n} 0 {tedge + tlat + 0.4n} 0 {tedge + tlat + 0.5n} 0 {tedge + tlat + 0.6n} 0 {tedge + tlat + 0.7n} 0
 + {tedge + tlat + 0.8n} 0 {tedge + tlat + 0.9n} 0 {tedge + tlat + 1n} 0 {tedge + tlat + 1.1n} 0 {tedge + tlat + 1.2n} 0 {tedge + tlat + 1.3n} 0 {tedge + tlat + 1.4n} 0
 + {tedge + tlat + 2n} 0 {tedge + tlat + 3n} 0
++ {tphi2 - 3n} 0 {tphi2 - 2.5n} 0 {tphi2 - 2n} 0 {tphi2 - 1.5n} 0 {tphi2 - 1n} 0 {tphi2 - 0.5n} 0 {tphi2} 0 {tphi2 + 0.5n} 0 {tphi2 + 1n} 0
++ {tphi1 - 3n} 0 {tphi1 - 2.5n} 0 {tphi1 - 2n} 0 {tphi1 - 1.5n} 0 {tphi1 - 1n} 0 {tphi1 - 0.5n} 0 {tphi1} 0 {tphi1 + 0.5n} 0 {tphi1 + 1n} 0
 + {tedge + 2n + tclk} 0) r={tedge + 2n}
 rbrk brk 0 1k
 

@@ -1,6 +1,6 @@
-dcmean_strobe  latch strobe timing of the clock generator
+dcmean_strobe  latch strobe and phase timing of the clock generator
 * ==========================================================================
-* dcmean_strobe.sp  latch strobe timing of the clock generator
+* dcmean_strobe.sp  latch strobe and phase timing of the clock generator
 * ==========================================================================
 .include clock_load.spice
 
@@ -21,12 +21,19 @@ xload vddl 0 vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db lat stb cha chb clock_load
 .option klu
 .control
 set num_threads=1
-tran 0.2n 1.6u
+tran 0.2n 2.1u
 
-* second falling clock edge, 100 ns + 1.5 tclk
+* second falling clock edge, 100 ns + 1.5 tclk, and the rising one after it
 let edge = 1.56484375e-6
+let next = edge + 488.28125e-9
 meas tran lat_rise when v(lat)={vdd / 2} rise=1 td=1.5u
+meas tran p2_rise when v(p2)={vdd / 2} rise=1 td=1.5u
+meas tran p1_rise when v(p1)={vdd / 2} rise=1 td=1.9u
 let lat_after = (lat_rise - edge) * 1e9
+let p2_after = (p2_rise - edge) * 1e9
+let p1_after = (p1_rise - next) * 1e9
 echo "lat_after_ns = $&lat_after"
+echo "p2_after_ns = $&p2_after"
+echo "p1_after_ns = $&p1_after"
 .endc
 .end

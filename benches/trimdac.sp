@@ -80,12 +80,13 @@ cl1n x1n 0 420f
 * --------------------------------------------------------------------------
 * Offset at each code
 * --------------------------------------------------------------------------
-* The trapezoidal method takes about a third of the CPU of gear on this
-* sweep and moves no trim figure by more than 3 uV.
+* Gear, although the trapezoidal method needs about 40% fewer Newton
+* iterations on this sweep. With trap the codes at ff_cold moved by up to
+* 120 uV from one time-step sequence to another, and at ss_cold a step
+* across the divider's slave latch left the chopper unswitched for a code.
 * The chopper level is kept at the three reads of each code, and the post
-* script refuses a sweep in which any code was not chopped. A divider of
-* kit latch cells once missed toggles in slow, cold transients.
-.option method=trap
+* script refuses a sweep in which any code was not chopped.
+.option method=gear
 
 .control
 set noaskquit

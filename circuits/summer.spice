@@ -31,7 +31,7 @@ XSCI scb  VSS VSS VDD VDD sc         sky130_fd_sc_hd__inv_1
 
 * u switch decode
 XCI  CAL  VSS VSS VDD VDD calb sky130_fd_sc_hd__inv_1
-XSU  P2   P2D  CAL VSS VSS VDD VDD su sky130_fd_sc_hd__nor3_1   $ input phase and not CAL
+XSU  sxb  CAL  VSS VSS VDD VDD su   sky130_fd_sc_hd__nor2_1   $ input phase and not CAL
 XSUB su   VSS VSS VDD VDD sub        sky130_fd_sc_hd__inv_1
 XSV  scb  calb VSS VSS VDD VDD sv   sky130_fd_sc_hd__nand2_1  $ VCM phase or CAL
 XSVI sv   VSS VSS VDD VDD svb        sky130_fd_sc_hd__inv_1

@@ -27,7 +27,6 @@ def test_known_counts_through_leaves_and_m():
         ("sky130_fd_pr__nfet_01v8_lvt", 1.0, 0.15): 2,
         ("sky130_fd_sc_hd__inv_1", 0): 2,
         ("sky130_fd_sc_hd__nand2_1", 1): 1,
-        ("sky130_fd_sc_hd__nor3_1", 2): 1,
     }
     assert counts["ckb"] == {("sky130_fd_pr__pfet_01v8_lvt", 1.0, 0.35): 2}
 

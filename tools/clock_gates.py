@@ -15,8 +15,8 @@ from netlist import logical_lines
 
 KIT_FET = re.compile(r"sky130_fd_pr__[np]fet\w*$")
 KIT_PASSIVE = re.compile(r"sky130_fd_pr__(res|cap)\w*$")
-KIT_CELL = re.compile(r"sky130_fd_sc_\w+?__(inv|buf|nand2|nor2|nor3)_\d+$")
-CELL_INPUTS = {"inv": 1, "buf": 1, "nand2": 2, "nor2": 2, "nor3": 3}
+KIT_CELL = re.compile(r"sky130_fd_sc_\w+?__(inv|buf|nand2|nor2)_\d+$")
+CELL_INPUTS = {"inv": 1, "buf": 1, "nand2": 2, "nor2": 2}
 CELL_POWER_PINS = 4
 
 

@@ -1,10 +1,9 @@
-* clock gates of known count: two leaves, m, cells' second and third inputs and a resistor
+* clock gates of known count: two leaves, m, a cell's second input and a resistor
 .subckt top VDD VSS CK CKB
 XA VDD VSS CK CKB leaf
 XB VDD VSS CK CKB leaf
 XN out CK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3
 XI VSS CK VSS VSS VDD VDD y sky130_fd_sc_hd__nand2_1
-XM VSS VSS CK VSS VSS VDD VDD q sky130_fd_sc_hd__nor3_1
 XR CK mid VSS sky130_fd_pr__res_high_po_0p35 l=10
 CW CK VSS 5f
 .ends top
