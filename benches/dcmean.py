@@ -77,15 +77,18 @@ def clock_timing(folder):
     """Rise of LAT and phi2 after the falling clock edge and of phi1 after the rising one (ns),
     from clkgen alone at this corner."""
     (folder / "strobe.sp").write_text("\n".join(bench_lines(STROBE)) + "\n")
-    found = characterise.figures(ngspice(folder, "strobe"), ["lat_after_ns", "p2_after_ns", "p1_after_ns"])
-    timing = {"tlat": found["lat_after_ns"], "tp2": found["p2_after_ns"], "tp1": found["p1_after_ns"]}
+    names = {"tlat": "lat_after_ns", "tp2": "p2_after_ns", "tp2d": "p2d_after_ns",
+             "tp1": "p1_after_ns", "tp1d": "p1d_after_ns"}
+    found = characterise.figures(ngspice(folder, "strobe"), list(names.values()))
+    timing = {name: found[figure] for name, figure in names.items()}
 
     # the deck's breakpoints stay in order only in these ranges
     if not 3 < timing["tlat"] < 40:
         raise SystemExit(f"LAT rise of the clkgen run out of range: {timing['tlat']} ns")
-    for name in ("tp2", "tp1"):
-        if not timing["tlat"] + 6 < timing[name] < 200:
-            raise SystemExit(f"phase rise of the clkgen run out of range: {name} = {timing[name]} ns")
+    for name, delayed in (("tp2", "tp2d"), ("tp1", "tp1d")):
+        if not (timing["tlat"] + 6 < timing[name] and timing[name] + 1 < timing[delayed] < 200):
+            raise SystemExit(f"phase rise of the clkgen run out of range: {name} = {timing[name]} ns, "
+                             f"{delayed} = {timing[delayed]} ns")
     return timing
 
 
@@ -115,8 +118,8 @@ os.environ["SIGNOFF_NETLIST"] = str(folder / CELLS)
 # ----------------------------------------------------------------------------
 timing = clock_timing(folder)
 print(f"diag_lat_after_ns = {timing['tlat']:.3f}")
-print(f"diag_p2_after_ns = {timing['tp2']:.3f}")
-print(f"diag_p1_after_ns = {timing['tp1']:.3f}")
+for name in ("tp2", "tp2d", "tp1", "tp1d"):
+    print(f"diag_{name[1:]}_after_ns = {timing[name]:.3f}")
 deck(folder, vin, timing)
 text = ngspice(folder, "run")
 for line in text.splitlines():

@@ -68,14 +68,19 @@ vrst rst 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease + 2n} 0
 * edge, so dcmean.py sets tlat from a short clkgen run at the bench's
 * corner.
 *
-* The chopper divider's latches open as phi2 and phi1 rise. A trapezoidal
-* step of 3 to 7 ns across either edge let Newton's method settle a latch
-* in its other state, so the step is also held at 0.5 ns from 3 ns before
-* each rise to 1 ns after. The same clkgen run gives tp2, the rise of phi2
-* after the falling clock edge, and tp1, that of phi1 after the rising one.
+* A trapezoidal step of 2 to 7 ns across the rise of phi2 or P2D, where
+* the chopper divider's master opens and the network's switches move, let
+* Newton's method settle the divider's closed slave latch in its other
+* state. A breakpoint 3 ns ahead of each phase's rise restarts the step
+* small there. Steps held at 0.5 ns through the edges of phi1 and phi2
+* cost half as many time points again. The same clkgen run gives tp2 and
+* tp2d, the rise of phi2 and P2D after the falling clock edge, and tp1 and
+* tp1d, those of phi1 and P1D after the rising one.
 .param tlat  = 9.6n
 .param tp2   = 44n
+.param tp2d  = 52n
 .param tp1   = 31n
+.param tp1d  = 39n
 .param tedge = {tramp + tclk / 2}
 .param tpre  = {(tlat - 3n) / 8}
 .param tphi2 = {tedge + tp2}
@@ -87,8 +92,7 @@ vbrk brk 0 pwl(0 0 {tedge + 2n} 0
 + {tedge + tlat + 0.1n} 0 {tedge + tlat + 0.2n} 0 {tedge + tlat + 0.3n} 0 {tedge + tlat + 0.4n} 0 {tedge + tlat + 0.5n} 0 {tedge + tlat + 0.6n} 0 {tedge + tlat + 0.7n} 0
 + {tedge + tlat + 0.8n} 0 {tedge + tlat + 0.9n} 0 {tedge + tlat + 1n} 0 {tedge + tlat + 1.1n} 0 {tedge + tlat + 1.2n} 0 {tedge + tlat + 1.3n} 0 {tedge + tlat + 1.4n} 0
 + {tedge + tlat + 2n} 0 {tedge + tlat + 3n} 0
-+ {tphi2 - 3n} 0 {tphi2 - 2.5n} 0 {tphi2 - 2n} 0 {tphi2 - 1.5n} 0 {tphi2 - 1n} 0 {tphi2 - 0.5n} 0 {tphi2} 0 {tphi2 + 0.5n} 0 {tphi2 + 1n} 0
-+ {tphi1 - 3n} 0 {tphi1 - 2.5n} 0 {tphi1 - 2n} 0 {tphi1 - 1.5n} 0 {tphi1 - 1n} 0 {tphi1 - 0.5n} 0 {tphi1} 0 {tphi1 + 0.5n} 0 {tphi1 + 1n} 0
++ {tphi2 - 3n} 0 {tedge + tp2d - 3n} 0 {tphi1 - 3n} 0 {tedge + tclk / 2 + tp1d - 3n} 0
 + {tedge + 2n + tclk} 0) r={tedge + 2n}
 rbrk brk 0 1k
 

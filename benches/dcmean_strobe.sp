@@ -28,12 +28,18 @@ let edge = 1.56484375e-6
 let next = edge + 488.28125e-9
 meas tran lat_rise when v(lat)={vdd / 2} rise=1 td=1.5u
 meas tran p2_rise when v(p2)={vdd / 2} rise=1 td=1.5u
+meas tran p2d_rise when v(p2d)={vdd / 2} rise=1 td=1.5u
 meas tran p1_rise when v(p1)={vdd / 2} rise=1 td=1.9u
+meas tran p1d_rise when v(p1d)={vdd / 2} rise=1 td=1.9u
 let lat_after = (lat_rise - edge) * 1e9
 let p2_after = (p2_rise - edge) * 1e9
+let p2d_after = (p2d_rise - edge) * 1e9
 let p1_after = (p1_rise - next) * 1e9
+let p1d_after = (p1d_rise - next) * 1e9
 echo "lat_after_ns = $&lat_after"
 echo "p2_after_ns = $&p2_after"
+echo "p2d_after_ns = $&p2d_after"
 echo "p1_after_ns = $&p1_after"
+echo "p1d_after_ns = $&p1d_after"
 .endc
 .end

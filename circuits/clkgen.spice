@@ -72,6 +72,16 @@ CWMN chmn  VSS 5f
 CWS  chq   VSS 5f
 CWSN chq_n VSS 5f
 
+* state capacitors
+* A trapezoidal step of about 2 ns across phi2's rise, in the whole
+* modulator, settled the closed slave latch in its other state with 5 fF
+* on its nodes. 50 fF on each latch node holds the state through such a
+* step and adds about 1 ns to a toggle.
+XCM  chm   VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCMN chmn  VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS  chq   VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSN chq_n VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * Power-up state. Without it the operating point settles both latches at
 * their balance point, where both chopper clocks are low, and ota1's
 * common-mode capacitors start from its open choppers.

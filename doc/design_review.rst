@@ -13,8 +13,9 @@ The architecture was reviewed before design work by reviewers who had only
 the specification, the plan and the locked limits. Each finding below was
 shown with a failing case, and the plan was fixed before any circuit was
 drawn. Findings S1 and S2 come from a second reading of the plan. R9 to R15
-come from a review of the first landed circuit, and R16 to R19 from a
-second reading of the plan as revised after them.
+come from a review of the first landed circuit, R16 to R20 from a second
+reading of the plan as revised after them, and R21 to R28 from a review
+of the drawn core, the model and the calibration bench.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +217,91 @@ second reading of the plan as revised after them.
        difference of the ramp-weighted estimates is printed beside it as
        diag_ramp_diff_pct.
      - model_agreement, dcmean at +0.5 and +0.35 FS at every corner
+   * - R21
+     - The drawn ota1 routed each net on one track ordered by position,
+       so mirrored nets differed (GA to TAIL 15.3 fF against GB to TAIL
+       10.0 fF), and the untrimmed offset read -83.7 uV at tt without
+       mismatch.
+     - the systematic offset came from the layout
+     - The core is drawn about a vertical axis. Mirrored devices stand in
+       mirror image in one row, the pairs whose halves stay apart share a
+       track, those that cross the axis nest between VSS shields, every
+       other net has a trunk on both sides, and the clocks run below a
+       shield, so no clock meets a pair or a held net. A run with the
+       clock capacitances of the mirrored nets set to their pair means
+       showed that those alone had carried the offset.
+     - project row offset_systematic, trimdac at tt on the extracted core
+       (at most 20 uV either way), and the mirror tests of the layout
+       script
+   * - R22
+     - gain_ota1 judged the gain at balance only. At 0.5 V differential
+       output the extracted core had 57.9 dB at ss_hot, because the
+       cascodes fell to about 0.17 V across them.
+     - a met row hid a miss at the swing edge
+     - More headroom for the cascodes: sinks at L = 6 um, NMOS cascodes
+       at L = 1 um, sixteen PMOS cascode fingers a side at L = 1.5 um,
+       lower load and fold levels. The row reads the lower of the gain at
+       balance and at 0.5 V, and the model takes the lower of the gains
+       at +0.5 and -0.5 V.
+     - stab_ota1 (gain_worst_db) at every corner on the extracted core,
+       and the model's loops deck
+   * - R23
+     - phases loaded each phase with 2 pF, which flattered the weak
+       rising edges. The bench also compared edges a cycle apart, so the
+       gap at phi1's rise was never judged.
+     - clock_nonoverlap met only by the bench's load
+     - Each phase drives the counted switch gates and the extracted
+       wiring of the modulator (benches/clock_load.spice, checked against
+       the netlists by a test), both gaps are read within one cycle, and
+       clkgen's non-overlap resistor was lengthened from 68 to 118 kohm.
+     - phases at every corner, the whole-modulator strobe deck, and
+       tests/test_clock_gates.py
+   * - R24
+     - cmp_threshold drove the quantizer from behavioural sources for the
+       summer, and the whole-modulator runs recorded 0 to 15 decisions a
+       run against the sign of the preamplifier.
+     - ideal source between IP blocks, kickback not judged
+     - The quantizer is driven by the real summer. The summer then showed
+       that opening its inputs as phi1 fell moved w by up to 4.5% of
+       itself before the strobe, so it now keeps them until phi2 rises.
+       The strobe errors were traced to the comparators themselves
+       (design failure log, section 11).
+     - cmp_threshold on the real summer at every corner, and
+       diag_strobe_errors of dcmean
+   * - R25
+     - The model's trim levels came from capacitances and VT and differed
+       from the trim sweep by up to 118 uV at ff_cold.
+     - offset_trimmed judged on another trim DAC
+     - The trim reference, the chopped integrator's leak and the offsets
+       of both chopper states are read on transistors at the bench's
+       corner and seed, with the bit ratios from the capacitor deck. The
+       sweep integrates with gear, whose reads repeat where the
+       trapezoidal ones moved by up to 120 uV.
+     - model levels against the trim sweep at ff_cold, code by code
+       (verification document)
+   * - R26
+     - The calibration bench accepted S_HALF = 0, because its cases lay
+       2 uV below a trim level or about 250 uV away and its margin was
+       106 uV with noise on.
+     - logic_bench could not see a wrong threshold
+     - Two noiseless lanes whose margin is the window term and the
+       offsets alone, and eleven cases 60 uV above or below a level.
+     - planted fault tests/faults/zero_threshold.patch, caught by
+       logic_bench
+   * - R27
+     - The model referred kT/C and ota1's white noise to the input through
+       Cs1 alone and left out the fs/2 flicker term.
+     - stretch DR overstated by about 1 dB
+     - kT/C scaled by Ctop/Cs1 and the white term by its square, with Ctop
+       read from the capacitor deck, and the fs/2 term added.
+     - model_dr at every corner
+   * - R28
+     - CI used 251 CPU-minutes, which two cores cannot finish in 120
+       minutes.
+     - CI cannot land on a small machine
+     - Parallel fingers merged into one instance with m and dummies on one
+       net dropped in the whole-modulator and trim-sweep runs, which run
+       without samples. The L = 0.15 um nfets of the choppers and of
+       int1's network drawn as 0.65 um fingers. bypass was rejected on a
+       start-up change at ff_cold.
+     - CPU per bench and of the whole CI in the verification document

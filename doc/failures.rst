@@ -826,3 +826,163 @@ at a time.
        24.3 to 24.5 MHz for ota1 with seeds 13 and 14). The 20 seeds then
        gave 0 to 144.96 uV.
      - CI of 58897f8, calib at ss_cold, 20 seeds, on commit 6c038c9
+
+11 Repairs of the drawn core, the clocks, the comparators and the model
+========================================================================
+
+The failures below were met while the ota1 core was revised and drawn a
+second time, the clock and comparator benches were put on their real
+loads, the model took its trim levels and noise terms from the circuit,
+and the transistor runs were made cheaper. Runs are `signoff sim` of the
+named bench unless the row says otherwise. The open-loop deck holds ota1
+alone at a given differential output by a servo through 1 GH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - ota1 gain 58.0 dB at ss_hot and 57.0 dB at ff, 85 C, 1.6 V at
+       0.5 V differential output, against 65.4 and 63.7 dB at balance
+     - At the swing edge the PMOS cascode on the high output had 0.18 V
+       across it (VDSAT 0.13 V, gm/gds 9.6) and the NMOS cascode on the
+       low output 0.17 V (gm/gds 27).
+     - Attempt 1: PMOS cascodes doubled to sixteen fingers a side and
+       NMOS cascodes to eight, 59.3 dB at ss_hot, because the wider
+       replicas raised the fold nodes and the loads' VSD and the cascodes
+       kept no more headroom. Attempt 2: sinks 2.25 um wide, loads 7.5 um,
+       wider triode references, 62.6 dB at ss_hot and 61.4 dB at the hot
+       crossing. Attempt 3, kept: sinks of the same ratio at L = 6 um for
+       their output resistance, NMOS cascodes at L = 1 um, PMOS cascodes
+       at L = 1.5 um, loads in 3.75 um fingers. 62.95 dB at ss_hot on the
+       schematic, 62.79 dB extracted, and noise_ota1 93.8 uV^2 at ss_hot
+       against 79.0 uV^2 before.
+     - open-loop deck at each corner and crossing; stab_ota1 and
+       noise_ota1 at every corner, extracted
+   * - The redrawn core read -246.7 uV of untrimmed offset at tt, against
+       -83.7 uV for the first drawing
+     - The clock nets coupled unequally into the mirrored nets: GA to
+       CHBN 0.16 fF against GB to CHBN 0.49 fF, from a chopper inverter
+       drawn between the input chopper's halves, and tracks that ran to a
+       trunk on one side only. With every capacitance between a mirrored
+       net and a clock set to the mean of its mirror pair the offset read
+       +3.3 uV. With every other capacitance of the mirrored nets set so
+       instead it read -250.6 uV, and with both -0.5 uV.
+     - Every net but the pairs takes a trunk on both sides, the clocks
+       below a VSS shield, the pairs whose halves stay apart share one
+       track, those that cross the axis nest between two shields, and
+       rows with nets crossing the axis hold no unpaired device. The
+       chopper inverters moved to the bias rows. +5.2 uV at tt, and no
+       clock capacitance of a mirrored net differs from its mirror's by
+       more than 0.001 fF.
+     - trimdac at tt on the extraction and on copies of it with the
+       capacitances set to their pair means
+   * - The trim sweep at ss_cold on the redrawn core stopped: the chopper
+       did not toggle between the reads of code 14
+     - A trapezoidal step of 3 ns across the rise of the slave latch's
+       phase let Newton's method settle the latch in its other state; the
+       solution rang from step to step. Gear on the same deck also showed
+       a 1.7 ns glitch of the slave, which the next phase put right.
+     - The sweep integrates with gear. It reads steps of 257.1 to 260.1 uV
+       at ff_cold and 298.1 to 299.5 uV at ss_cold, where trap read 151 to
+       328 uV at ff_cold on the first drawing.
+     - trimdac at ss_cold and ff_cold, the same deck rerun by hand
+   * - The phases bench judged only the gap at phi1's fall. The gap at
+       its rise read 14.06 ns at ff_cold with the old load, against 20 ns.
+     - The bench compared phi2's third fall with phi1's fourth rise, a
+       cycle later.
+     - Both gaps are measured within one cycle.
+     - phases at every corner
+   * - clock_nonoverlap 13.2 ns at ff_cold on the counted load
+     - The 2 pF load had flattered the weak rising edges, and the
+       non-overlap inverter switches below half the supply.
+     - Non-overlap resistor from 68 to 118 kohm. 22.24 ns at ff_cold, and
+       phi2 stays high for 418.2 ns at ss_cold, where int1 settles in
+       195.2 ns.
+     - phases and settle at every corner
+   * - cmp_threshold on the real summer: the summer's common mode was
+       still 0.95 V ten cycles into the run
+     - The switched-capacitor common-mode loop starts from the rail.
+     - A servo sets it for the first nanosecond, as in settle.
+     - cmp_threshold at tt
+   * - cmp_threshold: a held set-reset latch flipped with both inputs idle
+       under step caps of 5 and 10 ns, and w at the strobe moved with the
+       step size at ff_cold
+     - Long trapezoidal steps across latch nodes of a few fF, and w still
+       moving after phi1 fell.
+     - Steps capped at 2 ns, and breakpoints every 0.5 ns from 488.5 ns
+       after each rising clock edge.
+     - cmp_threshold at the crossings
+   * - cmp_errors 1 at ff_cold and at the hot crossing on the real summer
+     - The summer's input switches opened as phi1 fell and moved w by 1.5
+       (ss_cold) to 4.5% (ff_cold) of itself in the 6 ns before LAT.
+     - The summer keeps its inputs on the capacitors until phi2 rises and
+       takes them back once P2D has fallen, with the bottom plates on VCM
+       from P2D's rise to phi2's fall. w then moves by 0.23% of itself,
+       and every decision at the four corners and the hot crossing was
+       right.
+     - cmp_threshold at every corner and at ff, 85 C, 1.6 V
+   * - Whole-modulator runs: 0 to 15 latch decisions a run against the
+       sign of the preamplifier at the strobe
+     - Not the step size: a cut at tt and -0.25 FS kept 5 of 6 with steps
+       30 times finer. Not kickback: w moved at most 2.4 mV in the 0.5 ns
+       after LAT. Each wrong decision changes the output against the
+       preamplifier, which points to a memory of the previous decision of
+       4 to 5 mV at w.
+     - See the comparator's row below.
+     - cuts of the whole-modulator deck, 97 cycles at tt
+   * - The model's trim levels differed from the trim sweep by up to
+       118 uV at ff_cold
+     - The sweep's trapezoidal integration moved single codes by up to
+       about 120 uV between time-step sequences, and on the first drawing
+       the chopped integrator lost 1.6 to 1.9% of x1 at each toggle at
+       ff_cold, which the sweep reads through.
+     - The offset deck reads codes 31, 0, 0, 31 and 31 after a reset and
+       fits the leak, the trim reference and the offset of each chopper
+       state; the bit ratios come from the capacitor deck. The model
+       takes the leak (chop_leak). On the redrawn core the leak is
+       0.0074% at ff_cold.
+     - trimdac with trap and gear, and the offset deck, at ff_cold
+   * - Eight single-bit reads gave bit weights up to 13 uV off
+     - No redundancy, and the first integration after the reset read up
+       to 13 uV off the others.
+     - Both ends read on transistors, the first integration left out.
+     - offset deck variants at ff_cold
+   * - gminsteps = 5 halved the loops deck's iterations but found a false
+       operating point (ota1 gain 1.3) at 7 of 20 seeds at ff_cold
+     - A gmin ramp too short for the held loops.
+     - Withdrawn.
+     - calib at ff_cold, 20 seeds
+   * - trtol = 20 in the offset deck moved the chopper-state offsets by 50
+       to 70 uV, and trtol = 40 removed the leak
+     - Unconverged integration.
+     - The default is kept.
+     - offset deck variants at ff_cold
+   * - The whole-modulator run stopped on the strobe deck's include
+     - The strobe deck gained the clock load as a relative include, which
+       dcmean.py copied without resolving.
+     - The strobe deck is flattened like the main deck.
+     - dcmean at tt, -0.25 FS
+   * - The chopper divider toggled twice in cycle 24 of a whole-modulator
+       run at tt and +0.75 FS
+     - A trapezoidal step of 7.4 ns across phi2's rise, which the new
+       non-overlap puts 44.5 ns after the falling clock edge at tt.
+     - The strobe deck also measures the rise of phi2 and phi1, and the
+       whole-modulator deck places a breakpoint 3 ns ahead of each.
+       Holding 0.5 ns steps through both edges cost 56% more time points.
+     - dcmean at tt, +0.35 and +0.75 FS
+   * - bypass = 1 moved start-up from 18 to 16 cycles at ff_cold and
+       +0.5 FS
+     - Bypass skips device evaluations whose bias moved little, which
+       changes the trajectory.
+     - Not used. Nine other runs agreed within the resolution.
+     - dcmean with and without bypass at tt, ss_hot and ff_cold
+   * - Runs of a signoff run folder by hand differed from signoff's
+     - Without SPICE_USERINIT_DIR pointing at the run's spice folder,
+       ngspice ran on two threads and without the signoff's behaviour
+       settings (ngbehavior=hsa).
+     - Runs by hand set it.
+     - dcmean and cmp_threshold reruns
