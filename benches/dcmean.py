@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import bitstream  # noqa: E402
 import characterise  # noqa: E402
 import fingers  # noqa: E402
+import netlist  # noqa: E402
 import simulate  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -23,41 +24,37 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
 CELLS = "cells_merged.spice"
 
 
-def flattened(path):
-    """A project file with its relative includes written in place."""
-    lines = []
-    for line in path.read_text().splitlines():
-        match = INCLUDE.match(line.strip())
-        if match and not match.group(1).strip("'\"").startswith("/"):
-            lines += flattened((path.parent / match.group(1).strip("'\"")).resolve())
-        else:
-            lines.append(line)
-    return lines
-
-
-def bench_lines(source):
-    """A bench deck with the kit header, the merged cells and its own includes written in place."""
+def bench_lines(source, cells=CELLS):
+    """A bench deck with the kit header, the cells and its own includes written in place."""
     title, *body = source.read_text().splitlines()
-    lines = [title, ".include header.spice", f".include {CELLS}"]
+    lines = [title, ".include header.spice", f".include {cells}"]
     for line in body:
         match = INCLUDE.match(line.strip())
-        lines += flattened((source.parent / match.group(1).strip("'\"")).resolve()) if match else [line]
+        lines += netlist.flattened(source.parent / match.group(1).strip("'\"")) if match else [line]
     return lines
 
 
 def deck(folder, vin, timing):
-    """The bench deck at this corner: kit header, leaf cells, parents, bench."""
-    lines = []
-    for line in bench_lines(DECK):
-        if re.match(r"^\.param\s+vin\s*=", line, re.IGNORECASE):
-            line = f".param vin={vin}"
-        for name, value in timing.items():
-            if re.match(rf"^\.param\s+{name}\s*=", line, re.IGNORECASE):
-                line = f".param {name}={value:.3f}n"
-        lines.append(line)
-    path = folder / "run.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    """The bench deck at this corner: kit header, leaf cells, parents, bench.
+
+    drawn.sp holds every finger as drawn, and run.sp, which ngspice runs,
+    the merged cells and the parents' fingers merged in place.
+    """
+    texts = {}
+    for name, cells in (("drawn.sp", "cells.spice"), ("run.sp", CELLS)):
+        lines = []
+        for line in bench_lines(DECK, cells):
+            if re.match(r"^\.param\s+vin\s*=", line, re.IGNORECASE):
+                line = f".param vin={vin}"
+            for parameter, value in timing.items():
+                if re.match(rf"^\.param\s+{parameter}\s*=", line, re.IGNORECASE):
+                    line = f".param {parameter}={value:.3f}n"
+            lines.append(line)
+        texts[name] = "\n".join(lines) + "\n"
+    texts["run.sp"] = fingers.merge(texts["run.sp"]).text
+    for name, text in texts.items():
+        (folder / name).write_text(text)
+    return folder / "run.sp"
 
 
 def ngspice(folder, name):

@@ -20,25 +20,16 @@ CM_TOLERANCE = 0.05
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet\w*")
 
 
-def mosfet_count(deck, swap=None):
-    """MOSFET instances of the flattened netlist, counted through every subcircuit from the top.
-
-    swap maps an included file to another read in its place.
-    """
+def mosfet_count(deck):
+    """MOSFET instances of the flattened netlist, counted through every subcircuit from the top."""
     deck = Path(deck)
-    swap = swap or {}
-    unused = set(swap)
     lines = []
     for line in netlist.logical_lines(deck.read_text()):
         words = line.split()
         if words[0].lower() == ".include" and not words[1].startswith("/"):
-            name = words[1].strip("'\"")
-            lines += netlist.logical_lines((deck.parent / swap.get(name, name)).read_text())
-            unused.discard(name)
+            lines += netlist.logical_lines((deck.parent / words[1].strip("'\"")).read_text())
         else:
             lines.append(line)
-    if unused:
-        raise ValueError(f"{deck.name} includes no {', '.join(sorted(unused))}")
 
     # ngspice keeps the first definition of a subcircuit and ignores the rest
     cells = {}
@@ -114,5 +105,5 @@ print(f"startup_cycles = {startup}")
 print(f"diag_decision_slips = {slips}")
 print(f"diag_strobe_errors = {wrong}")
 print(f"diag_chopper_misses = {misses}")
-print(f"mosfets_drawn = {mosfet_count(folder / 'run.sp', {'cells_merged.spice': 'cells.spice'})}")
+print(f"mosfets_drawn = {mosfet_count(folder / 'drawn.sp')}")
 print(f"mosfets = {mosfet_count(folder / 'run.sp')}")

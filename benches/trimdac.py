@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tools"))
 import fingers  # noqa: E402
+import netlist  # noqa: E402
 import simulate  # noqa: E402
 
 DECK = ROOT / "benches" / "trimdac.sp"
@@ -19,18 +20,18 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
 def deck(folder):
-    """The sweep deck at this corner: kit header, merged cells, parents by full path."""
+    """The sweep deck at this corner: kit header, merged cells, parents written in place and merged."""
     title, *body = DECK.read_text().splitlines()
     lines = [title, ".include header.spice", f".include {CELLS}"]
     for line in body:
         match = INCLUDE.match(line.strip())
         target = match.group(1).strip("'\"") if match else ""
         if match and not target.startswith("/"):
-            lines.append(f".include {(DECK.parent / target).resolve()}")
+            lines += netlist.flattened(DECK.parent / target)
         else:
             lines.append(line)
     path = folder / "run.sp"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(fingers.merge("\n".join(lines) + "\n").text)
     return path
 
 

@@ -88,3 +88,17 @@ def test_a_lost_net_is_reported():
     devices = netlist.subckt_mosfets("\n".join(lines), "ota1")
     with pytest.raises(ValueError, match="GB"):
         noise_post.inside_choppers(devices)
+
+
+# includes written in place
+def test_relative_includes_are_written_in_place():
+    lines = netlist.flattened(ROOT / "tests" / "cases" / "flatten" / "top.spice")
+    assert [line for line in lines if not line.startswith("*")] == [
+        ".subckt leaf A B", "R1 A B 1k", ".ends leaf", "C1 a 0 1f",
+        ".include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice",
+        "x1 a b leaf", ".end"]
+
+
+def test_a_missing_include_fails():
+    with pytest.raises(FileNotFoundError):
+        netlist.flattened(ROOT / "tests" / "cases" / "flatten" / "missing.spice")

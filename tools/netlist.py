@@ -9,8 +9,10 @@ know what a device does reads it from the nets at its terminals.
 
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 MOSFET_MODEL = re.compile(r"(nfet|pfet|nmos|pmos)", re.IGNORECASE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
 SEPARATORS = ("/", ".", "_")
 
 
@@ -87,3 +89,17 @@ def net_is(net, label):
 
 def on_any(net, labels):
     return any(net_is(net, label) for label in labels)
+
+
+def flattened(path):
+    """Lines of a project file with its relative includes written in place, recursively."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line.strip())
+        target = match.group(1).strip("'\"") if match else ""
+        if match and not target.startswith("/"):
+            lines += flattened((path.parent / target).resolve())
+        else:
+            lines.append(line)
+    return lines

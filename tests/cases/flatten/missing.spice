@@ -1,0 +1,2 @@
+* deck whose include is missing
+.include nowhere.spice

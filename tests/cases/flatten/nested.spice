@@ -1,0 +1,2 @@
+* nested part
+C1 a 0 1f
