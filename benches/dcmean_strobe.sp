@@ -21,7 +21,7 @@ xload vddl 0 vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db lat stb cha chb clock_load
 .option klu
 .control
 set num_threads=1
-tran 0.2n 2.1u
+tran 0.2n 2.3u
 
 * second falling clock edge, 100 ns + 1.5 tclk, and the rising one after it
 let edge = 1.56484375e-6

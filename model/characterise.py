@@ -218,8 +218,16 @@ def trim_fit(values, codes, reads, vdd, scale, weights):
     following = np.array([values[f"x1_{read}"] for read in reads[1:]])
     solution, *_ = np.linalg.lstsq(matrix, following, rcond=None)
     kept = float(solution[0])
-    if not 0.5 < kept < 1.01:
+    if not 0.5 < kept < 1.05:
         raise ValueError(f"x1 keeps {kept:.4g} of itself through a chopper toggle")
+
+    # x1 cannot grow through a toggle. Where the reads put h above one, a
+    # few uV of read error on a core with no leak, h is held at one and the
+    # other three are fitted again.
+    if kept > 1:
+        kept = 1.0
+        rest, *_ = np.linalg.lstsq(matrix[:, 1:], following - matrix[:, 0], rcond=None)
+        solution = np.concatenate(([kept], rest))
     per_input = kept * scale
     vt = float(solution[1]) / per_input
     if not 0 < vt < 0.1:

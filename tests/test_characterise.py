@@ -256,6 +256,21 @@ def test_fit_in_either_chopper_order(first_high, kept, vt, high, low):
     assert (offset_high, offset_low) == pytest.approx((high, low), abs=1e-10)
 
 
+def test_growth_through_a_toggle_is_held_at_no_leak():
+    values, codes = synthetic_reads(1.0, 0.0139, 300e-6, -250e-6)
+    values["x1_6"] += 40e-6
+    weights = characterise.trim_weights(nominal_caps())
+    matrix_fit = characterise.trim_fit(values, codes, characterise.READS, VDD, SCALE, weights)
+    assert matrix_fit[0] == 0.0
+    assert matrix_fit[1] == pytest.approx(0.0139, rel=0.02)
+
+
+def test_large_growth_through_a_toggle_fails():
+    values, codes = synthetic_reads(1.1, 0.0139, 300e-6, -250e-6)
+    with pytest.raises(ValueError, match="keeps"):
+        characterise.trim_fit(values, codes, characterise.READS, VDD, SCALE, characterise.trim_weights(nominal_caps()))
+
+
 def test_scale_divides_the_reads():
     values, codes = synthetic_reads(0.98, 0.0139, 300e-6, -250e-6)
     weights = characterise.trim_weights(nominal_caps())
