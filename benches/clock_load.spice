@@ -156,8 +156,6 @@ XC2 VDD VSS VCMI P1B P2 P2B LAT STB clock_load_comparator
 XC3 VDD VSS VCMI P1B P2 P2B LAT STB clock_load_comparator
 .ends clock_load_quantizer
 
-* One set-reset gate of each comparator toggles with STB, the one on the
-* latch side that went high.
 .subckt clock_load_comparator VDD VSS VCMI P1B P2 P2B LAT STB
 
 * delayed bottom-plate phases, 150 kohm into 150 fF
@@ -169,10 +167,11 @@ XDC2 P2R  VSS  sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 * top-plate reset
 XAZ  VCMI P2   VCMI VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 
-* latch strobe and set-reset gates
-XLI  LAT  VSS  VSS VDD VDD LATB sky130_fd_sc_hd__inv_2
-XBA  VDD  STB  VSS VSS VDD VDD SN sky130_fd_sc_hd__nand2_1
-XBB  VSS  STB  VSS VSS VDD VDD RN sky130_fd_sc_hd__nand2_1
+* latch strobe inverters, two fingers on LAT and one on STB
+XLN  LATB LAT  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.18 as=0.18 pd=1.86 ps=1.86 m=2
+XLP  LATB LAT  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.27 as=0.27 pd=2.54 ps=2.54 m=2
+XSN  STBN STB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.18 as=0.18 pd=1.86 ps=1.86
+XSP  STBN STB  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
 .ends clock_load_comparator
 
 * --------------------------------------------------------------------------

@@ -70,7 +70,8 @@ XCDN DN   VSS  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * ------------------------------------------------------------------------
 * Regenerative latch, evaluates while LAT is high
 * ------------------------------------------------------------------------
-XLI  LAT  VSS  VSS VDD VDD LATB sky130_fd_sc_hd__inv_2
+XLIA LAT  LATB VDD VSS latchinv
+XLIB LAT  LATB VDD VSS latchinv                             $ two fingers, as inv_2
 
 XLT  LS   LATB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ decides in under 1 ns at ss_cold
 
@@ -93,21 +94,45 @@ XRLB LB   LATB VSS VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as
 * ------------------------------------------------------------------------
 * Set-reset latch and output drivers
 * ------------------------------------------------------------------------
-* Buffer both latch nodes first. Driven straight into the set-reset pair,
-* the Miller load of each side depends on the last decision and favours it.
-* The buffers are gated by STB, so the pair is set only in the short
-* strobe after the decision and holds D through every later kick.
-XBA  XA   STB  VSS VSS VDD VDD SN  sky130_fd_sc_hd__nand2_1
-XBB  XB   STB  VSS VSS VDD VDD RN  sky130_fd_sc_hd__nand2_1
+* Each latch node drives one inverter and nothing else, so its load is the
+* same after either decision. A gate with a transistor stack on XA or XB
+* keeps a floating node charged by the last decision, and its discharge at
+* the next strobe held that side back against up to 14 mV at DP-DN.
+XIA  XA    XAN   VDD VSS latchinv
+XIB  XB    XBN   VDD VSS latchinv
 
-XSR1 SN   QBI  VSS VSS VDD VDD QI  sky130_fd_sc_hd__nand2_1
-XSR2 RN   QI   VSS VSS VDD VDD QBI sky130_fd_sc_hd__nand2_1
+* set and reset, high only in the short strobe STB after the decision
+XIS  STB   STBN  VDD VSS latchinv
+XGS  XAN   STBN  SET   VDD VSS latchnor
+XGR  XBN   STBN  RESET VDD VSS latchnor
 
-* wiring and drain diffusion, which the cells' netlists leave out
-CWQ  QI   VSS  5f
-CWQB QBI  VSS  5f
+XSR1 RESET QBI   QI    VDD VSS latchnor
+XSR2 SET   QI    QBI   VDD VSS latchnor
 
-XOQ  QBI  VSS  VSS VDD VDD Q  sky130_fd_sc_hd__inv_1
-XOQB QI   VSS  VSS VDD VDD QB sky130_fd_sc_hd__inv_1
+* wiring
+CWQ  QI   VSS  2f
+CWQB QBI  VSS  2f
+
+XOQ  QBI   Q     VDD VSS latchinv
+XOQB QI    QB    VDD VSS latchinv
 
 .ends comparator
+
+* --------------------------------------------------------------------------
+* Latch gates
+* --------------------------------------------------------------------------
+* Plain devices at the kit cells' widths, with their diffusion. The kit's
+* cell netlists give their drains no junction, and a held set-reset pair of
+* those cells flipped in steps of 2 to 10 ns with both inputs idle.
+
+.subckt latchinv A Y VDD VSS
+XN  Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.18  as=0.18  pd=1.86 ps=1.86
+XP  Y   A   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.27  as=0.27  pd=2.54 ps=2.54
+.ends latchinv
+
+.subckt latchnor A B Y VDD VSS
+XNA Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.09  as=0.18  pd=0.93 ps=1.86
+XNB Y   B   VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.09  as=0.18  pd=0.93 ps=1.86
+XPA mid A   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.135 as=0.27  pd=1.27 ps=2.54
+XPB Y   B   mid VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.27  as=0.135 pd=2.54 ps=1.27
+.ends latchnor
