@@ -109,9 +109,11 @@ XGR  XBN   STBN  RESET VDD VSS latchnor
 XSR1 RESET QBI   QI    VDD VSS latchnor
 XSR2 SET   QI    QBI   VDD VSS latchnor
 
-* wiring
-CWQ  QI   VSS  2f
-CWQB QBI  VSS  2f
+* A held pair with only its gates and diffusion on QI and QBI flipped within
+* one time step of 5 to 10 ns at ff_cold, with both of its inputs idle.
+* With the 25 fF below, no step cap of 3 to 10 ns flipped it at any corner.
+XCQ  QI   VSS  sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39   $ 25 fF, 21 fF with low passives
+XCQB QBI  VSS  sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 
 XOQ  QBI   Q     VDD VSS latchinv
 XOQB QI    QB    VDD VSS latchinv
