@@ -284,7 +284,7 @@ reset. An offset beyond the trim range leaves the code at 0 or 31.
 
 The table below gives, for each row of the specification and of the
 project, the worst figure over the corners of section 4 in the CI run of
-commit a2f658d and where that figure comes from (the model, the schematic or the extracted layout). The
+commit 6d7e199 and where that figure comes from (the model, the schematic or the extracted layout). The
 drawn ota1 core is simulated as extracted from its layout with capacitance
 only, and the other blocks as schematics with junction areas and estimated
 wire loads.
@@ -303,7 +303,7 @@ seed. Supply power is that of the VDD pin alone. The bridge draws a further
 .. figure:: spectrum_m6dbfs.png
 
    Model output spectrum of a -6 dBFS 1 kHz tone at tt, mismatch sample 1,
-   from the model_sndr record of the CI run of commit a2f658d.
+   from the model_sndr record of the CI run of commit 6d7e199.
 
 The spectrum uses a 65536-point four-term Blackman-Harris window, so a tone
 reads its level in dBFS and the noise is given in the window's 31.3 Hz noise
@@ -312,33 +312,36 @@ bandwidth.
 .. figure:: sndr_vs_level.png
 
    Model SNDR in the 4 kHz band against input level, with the parameters
-   and noise seed of the tt model_sndr run of the CI run of commit a2f658d.
+   and noise seed of the tt model_sndr run of the CI run of commit 6d7e199.
 
 .. figure:: trim_transfer.png
 
    Input-referred offset of int1 at each trim code and each corner, from
-   the trimdac runs of the CI run of commit a2f658d.
+   the trimdac runs of the CI run of commit 6d7e199.
 
 .. figure:: settling.png
 
    Differential output of int1 in phi2 after a full DAC step at the corner
    of slowest settling, with its error from the final value and the 0.05%
-   band, from the settle runs of the CI run of commit a2f658d.
+   band, from the settle runs of the CI run of commit 6d7e199.
 
 8 Layout
 ========
 
 The ota1 core (OTA, input and output choppers and switched-capacitor
-common-mode feedback) is drawn by a gdstk script with common-centroid input
-pairs, interdigitated current sinks, dummies and a guard ring. The rest of
-the modulator is not drawn.
+common-mode feedback) is drawn by a gdstk script in mirror image about a
+vertical axis, with common-centroid input pairs, interdigitated current
+sinks, dummies and a guard ring. Mirrored nets run on mirrored tracks with
+the same neighbours, the pairs that cross the axis lie between VSS
+shields, and the chopper clocks run below a shield, equally far from INP
+and INN. The rest of the modulator is not drawn.
 
 .. figure:: ota1_layout.png
 
    ota1 core layout.
 
 The checks below are those of the ota1 sign-off configuration in the CI run
-of commit a2f658d.
+of commit 6d7e199.
 
 .. list-table::
    :header-rows: 1
@@ -347,11 +350,11 @@ of commit a2f658d.
    * - Check
      - Result
    * - Area
-     - 20,983 um^2
+     - 25,946 um^2 (172.63 um by 150.30 um)
    * - DRC
      - zero errors
    * - LVS
-     - match, 142 transistors and 4 capacitors drawn, 75 devices once
+     - match, 207 transistors and 4 capacitors drawn, 75 devices once
        parallel fingers are merged, 16 ports
    * - Extraction
      - capacitance only, simulated in every bench that holds ota1

@@ -264,8 +264,12 @@ of the drawn core, the model and the calibration bench.
      - The quantizer is driven by the real summer. The summer then showed
        that opening its inputs as phi1 fell moved w by up to 4.5% of
        itself before the strobe, so it now keeps them until phi2 rises.
-       The strobe errors were traced to the comparators themselves
-       (design failure log, section 11).
+       The strobe errors were neither kickback onto w (at most 2.4 mV in
+       the 0.5 ns after LAT) nor the step size (5 of 6 kept with steps
+       30 times finer), but a memory of the last decision in the gates
+       the latch nodes drove. Each latch node now drives one inverter,
+       and the held set-reset pair is of plain devices with 25 fF on each
+       node (design failure log, section 11).
      - cmp_threshold on the real summer at every corner, and
        diag_strobe_errors of dcmean
    * - R25

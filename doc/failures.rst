@@ -932,8 +932,28 @@ alone at a given differential output by a servo through 1 GH.
        after LAT. Each wrong decision changes the output against the
        preamplifier, which points to a memory of the previous decision of
        4 to 5 mV at w.
-     - See the comparator's row below.
+     - See the comparator's rows below.
      - cuts of the whole-modulator deck, 97 cycles at tt
+   * - The comparator's set-reset latch remembered the last decision
+     - The latch nodes XA and XB drove nand2 gates, whose stacked
+       transistor kept an inner node charged by the last decision; its
+       discharge at the next strobe held that side back against up to
+       14 mV at the preamplifier's output.
+     - Each latch node drives one inverter and nothing else, so its load
+       is the same after either decision; set and reset are nor gates of
+       plain devices gated by the strobe. cmp_errors 0 at the four
+       corners and at the four crossings.
+     - cmp_threshold at tt, ss_cold, ss_hot, ff_cold and at the crossings
+       (signoff/crossings.toml); dcmean at tt, -0.25 and +0.35 FS
+   * - The held set-reset pair of kit cells flipped within one time step
+       of 2 to 10 ns with both inputs idle, at ff_cold
+     - The kit's cell netlists give their drains no junction, so the
+       held nodes carried only gate capacitance of a few fF.
+     - Gates of plain devices with their diffusion, and a 25 fF MIM
+       capacitor on each held node. With step caps of 3, 5, 7 and 10 ns
+       no output flipped and no decision was wrong at any corner.
+     - cmp_threshold deck at tt, ss_cold, ss_hot and ff_cold with each
+       of those step caps, run by hand
    * - The model's trim levels differed from the trim sweep by up to
        118 uV at ff_cold
      - The sweep's trapezoidal integration moved single codes by up to
@@ -943,8 +963,9 @@ alone at a given differential output by a servo through 1 GH.
      - The offset deck reads codes 31, 0, 0, 31 and 31 after a reset and
        fits the leak, the trim reference and the offset of each chopper
        state; the bit ratios come from the capacitor deck. The model
-       takes the leak (chop_leak). On the redrawn core the leak is
-       0.0074% at ff_cold.
+       takes the leak (chop_leak). On the redrawn core the fit reads 0.86%
+       at ff_cold on the nominal seed, and the levels lie 4.2 to 14.7 uV
+       from the gear sweep (verification document, section 7).
      - trimdac with trap and gear, and the offset deck, at ff_cold
    * - Eight single-bit reads gave bit weights up to 13 uV off
      - No redundancy, and the first integration after the reset read up
@@ -970,10 +991,16 @@ alone at a given differential output by a servo through 1 GH.
        run at tt and +0.75 FS
      - A trapezoidal step of 7.4 ns across phi2's rise, which the new
        non-overlap puts 44.5 ns after the falling clock edge at tt.
-     - The strobe deck also measures the rise of phi2 and phi1, and the
-       whole-modulator deck places a breakpoint 3 ns ahead of each.
-       Holding 0.5 ns steps through both edges cost 56% more time points.
-     - dcmean at tt, +0.35 and +0.75 FS
+     - Attempt 1: 0.5 ns steps held through both edges, no miss but 56%
+       more time points. Attempt 2: one breakpoint 3 ns ahead of the rise
+       of phi2 and of phi1; the divider still missed at P2D's rise.
+       Attempt 3: 45 fF MIM capacitors on the divider's four latch nodes
+       alone; a miss at P2D's rise remained. Kept: the capacitors, and the
+       strobe deck measures the rise of LAT, phi2, P2D, phi1 and P1D, with
+       a breakpoint 3 ns ahead of each in the whole-modulator deck. No
+       miss in five runs.
+     - dcmean at tt, -0.25, +0.35 and +0.75 FS, and at ff_cold, -0.5,
+       +0.35 and +0.5 FS
    * - bypass = 1 moved start-up from 18 to 16 cycles at ff_cold and
        +0.5 FS
      - Bypass skips device evaluations whose bias moved little, which
@@ -986,3 +1013,34 @@ alone at a given differential output by a servo through 1 GH.
        settings (ngbehavior=hsa).
      - Runs by hand set it.
      - dcmean and cmp_threshold reruns
+   * - model_sndr stopped at tt sample 3 and ff_cold sample 10: the trim
+       fit read x1's growth through a toggle above one
+     - The offset deck's reads of x1 across a toggle carry the solver's
+       noise of a few uV, which on the redrawn core, whose leak is below
+       1%, put the fitted growth at 1.013 and 1.019 on those seeds.
+     - A growth between 1 and 1.05 is held at one (no leak) and the fit
+       is made again; outside 0.5 to 1.05 the fit still fails.
+     - model_sndr at tt sample 3 and ff_cold sample 10; tests of the fit
+   * - CI above its CPU budget: 20 whole-modulator runs of 373 to 684 s
+     - The runs' Newton iterations, twice as many at ff_cold.
+     - Attempt 1: parallel fingers merged, 1109 MOSFETs to 758 in each
+       run, no change of the 128-cycle means. Attempt 2: bypass, rejected
+       (row above). Attempt 3: a strobe window of coarser steps around
+       LAT, 15% fewer iterations but more strobe errors and eleven slips
+       at ff_cold against two; rejected. ci_time stays pending.
+     - dcmean at every corner; CI runs
+   * - The planted fault of a Cs1 unit a tenth short was not caught: 32 of
+       40 model_sndr runs stopped in the characterisation (CI run of
+       commit 6d7e199)
+     - The offset deck held the DAC at one pattern of y = 0, so the short
+       unit moved x1 by 0.12 V a cycle, and the fit of five reads put x1's
+       growth through a toggle at 1.379.
+     - The deck alternates the two patterns of y = 0 with the chopper
+       state, so an imbalance of the units goes into the difference of
+       the state offsets and not into the untrimmed offset, and a growth
+       above one is held at one whatever its size (the reads under the
+       fault gave 1.136). Under the fault model_sndr then read 29.84 dB
+       at ff_cold, and model_dr 91.62 dB at tt. Without it the levels
+       moved by at most 1.2 uV and the untrimmed offset by 15 to 20 uV.
+     - model_sndr at ff_cold, two seeds, and model_dr at tt, on a copy
+       with the fault; model_dr at tt and ff_cold without it

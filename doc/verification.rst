@@ -98,10 +98,18 @@ or fewer elsewhere), where every dc_mean and model_agreement figure was
 within 0.39 %FS. Each run also prints diag_chopper_misses, the cycles in
 which the chopper clock CHA did not change state, which read 0 in all 20.
 
-The table below compares the decks of the last four revisions at tt and
+In the CI run of commit 6d7e199, with the comparators' set-reset latch
+rebuilt (each latch node drives one inverter) and the summer holding its
+inputs until phi2 rises, diag_strobe_errors read 0 in 18 of the 20 runs,
+1 at ff_cold and 0 FS and 2 at ff_cold and +0.35 FS, and
+diag_chopper_misses read 0 in all 20. Each run prints mosfets_drawn, the
+MOSFETs of the netlist as drawn (1133), and mosfets, those left once
+parallel fingers are merged and dummies on one net are dropped (790).
+
+The table below compares the decks of the last five revisions at tt and
 0.35 FS. The first two rows were run alone on this machine with ota1 on its
-schematic. The last two rows are the CI runs of commits 52dc766 and
-a2f658d, with the extracted core and eight runs sharing the machine, which
+schematic. The last three rows are the CI runs of commits 52dc766, a2f658d
+and 6d7e199, with the extracted core and eight runs sharing the machine, which
 slows each run by up to 1.7 times, so their Newton iterations are the
 figure to compare.
 
@@ -146,6 +154,14 @@ figure to compare.
      - 458 (loaded)
      - 0.156
      - 15
+   * - Redrawn ota1, merged fingers, breakpoints 3 ns ahead of phi2,
+       P2D, phi1 and P1D, rebuilt comparator latch
+     - 790 (1133 drawn)
+     - 38510
+     - 175772
+     - 542 (loaded)
+     - 0.156
+     - 15
 
 The iterations fell by 44%, but the extracted core and the new blocks added
 149 MOSFETs. From 1.7 ms an iteration with 751 MOSFETs, scaled to 900, a run
@@ -155,7 +171,11 @@ At ff_cold a run needed 932,597 to 950,093 iterations for the same cycles
 and took 2534 to 2767 s in that CI run. In the CI run of commit a2f658d it
 needed 272,064 to 280,545 iterations and 756 to 787 s, and 137,590 to
 161,917 iterations and 422 to 501 s at the other corners. Every lever tried
-is listed in the design failure log, section 8.
+is listed in the design failure log, section 8. In the CI run of commit 6d7e199
+the runs needed 196,170 to 200,354 iterations at ss_cold and ff_cold and
+171,867 to 179,688 at tt and ss_hot, and ngspice took 476 to 625 s a run
+with eight runs sharing the machine. The levers tried since are in
+section 11 of that log.
 
 4 Crossings of the ranges
 =========================
@@ -233,6 +253,14 @@ section 9). Before, it read steps of -870 and -377 uV there. The mismatch
 benches run their seeds at ss_cold only, so they give no crossing figure.
 The whole-modulator run is not repeated at the crossings.
 
+The table above is of the tree of commit 52dc766 and was not made again
+for the redrawn ota1 core. Only cmp_threshold was rerun at the four
+crossings, on the tree of commit cb1cb94 (the real summer and the rebuilt
+set-reset latch), by `signoff sim signoff/crossings.toml cmp_threshold`:
+cmp_errors read 0 at each, and cmp_delay 1.717 ns (ss_cold_nominal),
+1.138 ns (ff_hot_low_supply), 0.811 ns (ff_cold_high_passives) and
+1.609 ns (ss_cold_low_passives).
+
 5 Mismatch
 ==========
 
@@ -248,6 +276,12 @@ margin was 14.0 LSB (row at least 2 LSB), and the untrimmed input-referred
 offset had a worst of -424 uV and a sigma of 243 uV. Before ota1's mirrors
 were drawn in unit fingers the same figures were 12.8 LSB, -1013 uV and
 354 uV (CI run of commit 1cf2e8e).
+
+On the third revision of ota1, redrawn in mirror image (CI run of commit
+6d7e199), the sigma of ota2's input offset was again 0.71 mV, the worst
+trim reach margin 14.66 LSB (ss_cold seed 10), and the untrimmed
+input-referred offset lay between -255.96 and +192.11 uV with a standard
+deviation of 124.8 uV over the 20 seeds.
 
 6 Trim sweep against a pair offset
 ==================================
@@ -334,7 +368,7 @@ ota2, sumamp and each comparator, the four DAC units of each side, the 32
 trim levels and the untrimmed offset. Noise figures are estimates from
 .noise and kT/C.
 
-The figures below come from the CI run of commit a2f658d.
+The figures below come from the CI run of commit 6d7e199.
 
 .. list-table::
    :header-rows: 1
@@ -343,21 +377,33 @@ The figures below come from the CI run of commit a2f658d.
    * - Figure
      - Result
    * - Dynamic range (model_dr)
-     - 95.32 to 97.41 dB over the four corners
+     - 93.995 dB at tt, 95.669 dB at ss_cold, 93.606 dB at ss_hot and
+       94.776 dB at ff_cold, with kT/C scaled by Ctop/Cs1, ota1's white
+       term by its square and the fs/2 flicker term
    * - SNDR at -6 dBFS (model_sndr, ten seeds a corner)
-     - 84.20 to 91.13 dB, worst at ss_hot seed 10
+     - 84.12 to 89.27 dB, worst at tt seed 2
    * - Trimmed offset (calib)
-     - 45.78 to 91.55 uV over the four corners, 684 cycles to CAL_DONE
+     - 144.96 to 160.22 uV over the four corners, code 16, 684 cycles to
+       CAL_DONE
    * - Trimmed offset, 20 seeds at ss_cold
-     - 0 to 137.33 uV, codes 15 to 17
+     - 0 to 190.73 uV, codes 15 and 16
    * - Model against transistors (dcmean, model_diff_pct)
-     - 0 %FS in 3 of 8 runs and 0.39 %FS (one output level in 128) in
-       five, worst at tt and +0.5 FS
+     - 0 %FS in 16 of 20 runs and 0.39 %FS (one output level in 128) in
+       four (tt at -0.5, +0.35 and +0.5 FS, ss_hot at +0.5 FS)
    * - Logic bench, reset test
-     - 0 failures over 22 cases and 4 noise seeds, 684 cycles, 0 unknown
-       output bits
+     - 0 failures, 684 cycles, 0 unknown output bits
    * - Flow (slow and fast, 5% derate)
      - setup slack 97.75 ns, hold slack 0.103 ns, 0 routing violations
+
+The trim levels come from transistor reads at the bench's own corner and
+seed: the offset deck reads codes 31, 0, 0, 31 and 31 after a reset and
+fits the chopped integrator's leak, the trim reference and the offset of
+each chopper state, and the capacitor deck gives the bit ratios. In the CI
+run of commit 6d7e199 the 32 levels of model_dr at ff_cold lay 4.22 to
+14.66 uV from those of the trimdac sweep at ff_cold (gear), against 30 uV
+allowed. The fit read a leak of 0.86% and a trim reference of 13.86 mV.
+The comparison was made by hand from the two runs' model.params and
+trimdac.dat; no test repeats it.
 
 The model runs a cycle in about 30 us of CPU (2.0 s for 65,792 cycles in
 Icarus, measured in the CI run of commit 58897f8). A whole-modulator
@@ -367,4 +413,5 @@ times faster a simulated cycle.
 
 The calib runs also calibrate with ota2's offset set to +3 and -3 mV, three
 times its sigma budget (design review, R1). Over the 20 seeds at ss_cold
-the trimmed offset then stayed within 0 and 236.51 uV.
+the trimmed offset then stayed within 0 and 221.25 uV (CI run of commit
+6d7e199).

@@ -218,11 +218,12 @@ def trim_fit(values, codes, reads, vdd, scale, weights):
     following = np.array([values[f"x1_{read}"] for read in reads[1:]])
     solution, *_ = np.linalg.lstsq(matrix, following, rcond=None)
     kept = float(solution[0])
-    if not 0.5 < kept < 1.05:
+    if not kept > 0.5:
         raise ValueError(f"x1 keeps {kept:.4g} of itself through a chopper toggle")
 
-    # x1 cannot grow through a toggle. Where the reads put h above one, a
-    # few uV of read error on a core with no leak, h is held at one and the
+    # x1 cannot grow through a toggle. Where the reads put h above one (a
+    # few uV of read error on a core with little leak, or x1 stepping by
+    # 0.1 V a cycle on a DAC of unequal units), h is held at one and the
     # other three are fitted again.
     if kept > 1:
         kept = 1.0

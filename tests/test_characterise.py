@@ -265,8 +265,16 @@ def test_growth_through_a_toggle_is_held_at_no_leak():
     assert matrix_fit[1] == pytest.approx(0.0139, rel=0.02)
 
 
-def test_large_growth_through_a_toggle_fails():
+def test_large_growth_through_a_toggle_is_held_at_no_leak():
     values, codes = synthetic_reads(1.1, 0.0139, 300e-6, -250e-6)
+    leak, vt, _, _ = characterise.trim_fit(values, codes, characterise.READS, VDD, SCALE,
+                                           characterise.trim_weights(nominal_caps()))
+    assert leak == 0.0
+    assert 0 < vt < 0.1
+
+
+def test_heavy_leak_through_a_toggle_fails():
+    values, codes = synthetic_reads(0.4, 0.0139, 300e-6, -250e-6)
     with pytest.raises(ValueError, match="keeps"):
         characterise.trim_fit(values, codes, characterise.READS, VDD, SCALE, characterise.trim_weights(nominal_caps()))
 

@@ -36,7 +36,7 @@ vic2  vdd ibc2 0
 vic3  vdd ibc3 0
 
 * --------------------------------------------------------------------------
-* Clock, DAC at y = 0, input short and reset
+* Clock, DAC at y = 0 in two patterns, input short and reset
 * --------------------------------------------------------------------------
 
 vclk  clks 0 pulse(0 {vdd} {tstart} 2n 2n {tclk / 2 - 2n} {tclk})
@@ -44,14 +44,23 @@ rclk  clks clk 50
 xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db lat stb cha chb clkgen
 clat  lat  0 20f
 
-vd0   d0   0 {vdd}
-vd1   d1   0 {vdd}
-vd2   d2   0 0
-vd3   d3   0 0
-vd0b  d0b  0 0
-vd1b  d1b  0 0
-vd2b  d2b  0 {vdd}
-vd3b  d3b  0 {vdd}
+* The DAC sits at y = 0 with units 0 and 1 on VREFP and units 2 and 3 on
+* VREFN in one cycle, and the other way round in the next, changing 20 ns
+* into each cycle with the trim code. Any imbalance of the units then
+* alternates with the chopper state, so the fit puts it into the
+* difference of the two state offsets and not into their mean: the model
+* takes the units of each side from the capacitor deck instead. Held at
+* one pattern, a Cs1 unit a tenth short moved x1 by 0.12 V a cycle, and
+* the five reads could not fix the leak.
+.param tdac = {tstart + 20n}
+vd0   d0   0 pulse({vdd} 0 {tdac} 2n 2n {tclk - 2n} {2 * tclk})
+vd1   d1   0 pulse({vdd} 0 {tdac} 2n 2n {tclk - 2n} {2 * tclk})
+vd2   d2   0 pulse(0 {vdd} {tdac} 2n 2n {tclk - 2n} {2 * tclk})
+vd3   d3   0 pulse(0 {vdd} {tdac} 2n 2n {tclk - 2n} {2 * tclk})
+vd0b  d0b  0 pulse(0 {vdd} {tdac} 2n 2n {tclk - 2n} {2 * tclk})
+vd1b  d1b  0 pulse(0 {vdd} {tdac} 2n 2n {tclk - 2n} {2 * tclk})
+vd2b  d2b  0 pulse({vdd} 0 {tdac} 2n 2n {tclk - 2n} {2 * tclk})
+vd3b  d3b  0 pulse({vdd} 0 {tdac} 2n 2n {tclk - 2n} {2 * tclk})
 
 vcal  cal  0 {vdd}
 vrst  rst  0 pwl(0 {vdd} {tstart + 20n} {vdd} {tstart + 22n} 0)
