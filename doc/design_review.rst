@@ -307,5 +307,6 @@ of the drawn core, the model and the calibration bench.
        net dropped in the whole-modulator and trim-sweep runs, which run
        without samples. The L = 0.15 um nfets of the choppers and of
        int1's network drawn as 0.65 um fingers. bypass was rejected on a
-       start-up change at ff_cold.
+       start-up change at ff_cold. The CI run of commit 6d7e199 still
+       took 400 CPU-minutes, so ci_time stays pending.
      - CPU per bench and of the whole CI in the verification document

@@ -20,9 +20,9 @@ Mismatch runs use the kit's mismatch models with fixed seeds.
 2 Run cost
 ==========
 
-CI must land within 120 minutes on a machine with two cores, so the whole
-of CI is held to 200 CPU-minutes on this machine with the whole
-specification. Each deck ends with
+CI must land within 120 minutes on a machine with two cores, so the plan
+(lodrift architecture, section 11.1, CI on two cores) holds the whole of
+CI to 180 CPU-minutes. Each deck ends with
 `rusage all`, and `tools/cpu_table.py` sums the elapsed times per bench from
 the run logs of the sign-off. A run is one ngspice process on one thread,
 so its elapsed time is its CPU time when each job has a core of its own.
@@ -33,49 +33,52 @@ bench prints cpu_s, the CPU time of all its processes (the block
 characterisation, ngspice, Icarus), which the table takes in place of the
 ngspice figure.
 
-CI run of commit c03b9a5 on a fresh clone with an empty HOME (all four
+CI run of commit 6d7e199 on a fresh clone with an empty HOME (all four
 corners, 166 runs of the modulator's configuration, eight at a time on
-eight cores). Its spec group took 1649 s and met all 39 items with the same
-figures as the CI run of commit a2f658d, and the three planted faults of
-the modulator (trim polarity, the short Cs1 unit, the inverted decision)
-were each caught, in 486 s. Both configurations read SIGNOFF PASS. The
-whole run took 15,044 s of user CPU (251 CPU-minutes) and 40 minutes on
-eight cores, against 17,071 s in the CI run of commit a2f658d and 30,551 s
-and 110 minutes in that of commit 58897f8. The runs below add up to
-13,052 s against the budget of 200 CPU-minutes with the whole
-specification, so ci_time stays pending. The dcmean runs still use 69%:
-373 to 427 s a run at tt, ss_cold and ss_hot, and 637 to 684 s at ff_cold,
-where each run needs about twice the Newton iterations of one at tt. The
-model benches add 1708 s, the logic benches 146 s.
+eight cores). Its spec group took 2580 s and met all 40 items. The planted
+faults of trim polarity, the inverted decision and the zero threshold were
+caught; that of the short Cs1 unit was not, since 32 of the 40 model_sndr
+runs stopped in the characterisation (design failure log, section 11), so
+the run read SIGNOFF FAIL and exited with 2. The whole run took 24,003 s
+of user and 358 s of system CPU (406 CPU-minutes) and 67 minutes on eight
+cores, against 15,044 s of user CPU in the CI run of commit c03b9a5. The
+runs below add up to 20,239 s against the budget of 180 CPU-minutes, so
+ci_time stays pending. The dcmean runs use 60% of it, 476 to 625 s of
+ngspice a run with eight runs sharing the machine. The characterisation's
+offset deck, which now reads the trim levels on transistors, takes about
+37 s in each of the 88 calib, model and dcmean runs, about 3,300 s in all;
+model_sndr rose from 1006 s to 2165 s and calib from 587 s to 1369 s. The figures
+of the short-unit fault's repair (commit e50583a) have no whole CI run
+yet.
 
 .. code-block:: text
 
    =============  ====  =========  ===============
    Bench          Runs  Total (s)  Largest run (s)
    =============  ====  =========  ===============
-   cal_flow       1     143        143
-   cal_rtl        1     3          3
-   calib          24    587        36
-   cmp_threshold  4     248        66
-   dcmean         20    8979       684
-   model_dr       4     115        38
-   model_sndr     40    1006       34
-   noise_ota1     4     11         4
-   offset_ota2    20    6          0
-   phases         4     85         22
-   settle         4     212        56
-   stab_ota1      4     125        57
-   stab_ota2      4     59         19
-   stab_sum       4     201        52
+   cal_flow       1     191        191
+   cal_rtl        1     8          8
+   calib          24    1369       65
+   cmp_threshold  4     496        150
+   dcmean         20    12085      688
+   model_dr       4     192        62
+   model_sndr     40    2165       76
+   noise_ota1     4     13         4
+   offset_ota2    20    7          0
+   phases         4     76         20
+   settle         4     441        125
+   stab_ota1      4     190        97
+   stab_ota2      4     83         23
+   stab_sum       4     367        104
    switch         4     1          0
-   trim_reach     20    609        32
-   trimdac        4     664        234
-   all            166   13052
+   trim_reach     20    1410       82
+   trimdac        4     1143       304
+   all            166   20239
    =============  ====  =========  ===============
 
-The model benches take at most 38 s a run. The characterisation's offset
-deck integrates with gear since the CI run of commit 2a15221 (design
-failure log, section 10).
+The model benches take at most 76 s a run, of which the characterisation's
+offset deck takes about 37 s. That deck integrates with gear since the CI
+run of commit 2a15221 (design failure log, section 10).
 
 3 Whole-modulator run
 =====================
