@@ -41,42 +41,46 @@ caught; that of the short Cs1 unit was not, since 32 of the 40 model_sndr
 runs stopped in the characterisation (design failure log, section 11), so
 the run read SIGNOFF FAIL and exited with 2. The whole run took 24,003 s
 of user and 358 s of system CPU (406 CPU-minutes) and 67 minutes on eight
-cores, against 15,044 s of user CPU in the CI run of commit c03b9a5. The
-runs below add up to 20,239 s against the budget of 180 CPU-minutes, so
-ci_time stays pending. The dcmean runs use 60% of it, 476 to 625 s of
-ngspice a run with eight runs sharing the machine. The characterisation's
-offset deck, which now reads the trim levels on transistors, takes about
-37 s in each of the 88 calib, model and dcmean runs, about 3,300 s in all;
-model_sndr rose from 1006 s to 2165 s and calib from 587 s to 1369 s. The figures
-of the short-unit fault's repair (commit e50583a) have no whole CI run
-yet.
+cores, against 15,044 s of user CPU in the CI run of commit c03b9a5, so
+ci_time stays pending against 180 CPU-minutes.
+
+The table is of the CI run of commit e50583a, which repairs the
+characterisation, on a fresh clone with an empty HOME. Its spec group took
+2309 s and met all 40 items; its runs add up to 18,048 s (20,239 s in the
+CI run of commit 6d7e199). The dcmean runs use 56% of it, 10,145 s. The
+characterisation's offset deck, which now reads the trim levels on
+transistors, takes about 37 s in each of the 88 calib, model and dcmean
+runs, about 3,300 s in all; model_sndr rose from 1006 s in the CI run of
+commit c03b9a5 to 2388 s and calib from 587 s to 1546 s. The faults and
+the ota1 configuration of that run had not ended when this table was
+written, so its whole-run CPU is not given here.
 
 .. code-block:: text
 
    =============  ====  =========  ===============
    Bench          Runs  Total (s)  Largest run (s)
    =============  ====  =========  ===============
-   cal_flow       1     191        191
+   cal_flow       1     154        154
    cal_rtl        1     8          8
-   calib          24    1369       65
-   cmp_threshold  4     496        150
-   dcmean         20    12085      688
-   model_dr       4     192        62
-   model_sndr     40    2165       76
+   calib          24    1546       80
+   cmp_threshold  4     361        92
+   dcmean         20    10145      590
+   model_dr       4     213        59
+   model_sndr     40    2388       94
    noise_ota1     4     13         4
-   offset_ota2    20    7          0
-   phases         4     76         20
-   settle         4     441        125
-   stab_ota1      4     190        97
-   stab_ota2      4     83         23
-   stab_sum       4     367        104
-   switch         4     1          0
-   trim_reach     20    1410       82
-   trimdac        4     1143       304
-   all            166   20239
+   offset_ota2    20    8          1
+   phases         4     59         15
+   settle         4     400        105
+   stab_ota1      4     150        86
+   stab_ota2      4     76         23
+   stab_sum       4     296        91
+   switch         4     2          1
+   trim_reach     20    1213       72
+   trimdac        4     1016       271
+   all            166   18048
    =============  ====  =========  ===============
 
-The model benches take at most 76 s a run, of which the characterisation's
+The model benches take at most 94 s a run, of which the characterisation's
 offset deck takes about 37 s. That deck integrates with gear since the CI
 run of commit 2a15221 (design failure log, section 10).
 
@@ -371,7 +375,7 @@ ota2, sumamp and each comparator, the four DAC units of each side, the 32
 trim levels and the untrimmed offset. Noise figures are estimates from
 .noise and kT/C.
 
-The figures below come from the CI run of commit 6d7e199.
+The figures below come from the CI run of commit e50583a.
 
 .. list-table::
    :header-rows: 1
@@ -380,32 +384,37 @@ The figures below come from the CI run of commit 6d7e199.
    * - Figure
      - Result
    * - Dynamic range (model_dr)
-     - 93.995 dB at tt, 95.669 dB at ss_cold, 93.606 dB at ss_hot and
-       94.776 dB at ff_cold, with kT/C scaled by Ctop/Cs1, ota1's white
-       term by its square and the fs/2 flicker term
+     - 94.300 dB at tt, 95.842 dB at ss_cold, 93.902 dB at ss_hot and
+       94.526 dB at ff_cold, with kT/C scaled by Ctop/Cs1, ota1's white
+       term by its square and the fs/2 flicker term (93.995, 95.669,
+       93.606 and 94.776 dB in the CI run of commit 6d7e199, before the
+       offset deck alternated its DAC patterns)
    * - SNDR at -6 dBFS (model_sndr, ten seeds a corner)
-     - 84.12 to 89.27 dB, worst at tt seed 2
+     - 84.15 to 89.12 dB, worst at ss_hot seed 2
    * - Trimmed offset (calib)
-     - 144.96 to 160.22 uV over the four corners, code 16, 684 cycles to
+     - 137.33 to 152.59 uV over the four corners, code 16, 684 cycles to
        CAL_DONE
    * - Trimmed offset, 20 seeds at ss_cold
-     - 0 to 190.73 uV, codes 15 and 16
+     - 0 to 221.25 uV, codes 15 and 16
    * - Model against transistors (dcmean, model_diff_pct)
      - 0 %FS in 16 of 20 runs and 0.39 %FS (one output level in 128) in
-       four (tt at -0.5, +0.35 and +0.5 FS, ss_hot at +0.5 FS)
-   * - Logic bench, reset test
-     - 0 failures, 684 cycles, 0 unknown output bits
+       four (tt at -0.5 and +0.25 FS, ss_hot at +0.5 FS, ff_cold at
+       +0.35 FS)
    * - Flow (slow and fast, 5% derate)
      - setup slack 97.75 ns, hold slack 0.103 ns, 0 routing violations
 
 The trim levels come from transistor reads at the bench's own corner and
 seed: the offset deck reads codes 31, 0, 0, 31 and 31 after a reset and
 fits the chopped integrator's leak, the trim reference and the offset of
-each chopper state, and the capacitor deck gives the bit ratios. In the CI
-run of commit 6d7e199 the 32 levels of model_dr at ff_cold lay 4.22 to
-14.66 uV from those of the trimdac sweep at ff_cold (gear), against 30 uV
-allowed. The fit read a leak of 0.86% and a trim reference of 13.86 mV.
-The comparison was made by hand from the two runs' model.params and
+each chopper state, and the capacitor deck gives the bit ratios. The DAC
+alternates its two patterns of y = 0 with the chopper state, so an
+imbalance of its units stays out of the untrimmed offset. In the CI run of
+commit e50583a the 32 levels of model_dr at ff_cold lay 3.05 to 15.83 uV
+from those of the trimdac sweep at ff_cold (gear), against 30 uV allowed
+(4.22 to 14.66 uV in the CI run of commit 6d7e199). The fit read a leak of
+1.77% and a trim reference of 13.86 mV; the leak read 0 to 1.77% over the
+runs at tt and ff_cold, so it is weakly fixed by the five reads. The
+comparison was made by hand from the two runs' model.params and
 trimdac.dat; no test repeats it.
 
 The model runs a cycle in about 30 us of CPU (2.0 s for 65,792 cycles in
@@ -416,5 +425,5 @@ times faster a simulated cycle.
 
 The calib runs also calibrate with ota2's offset set to +3 and -3 mV, three
 times its sigma budget (design review, R1). Over the 20 seeds at ss_cold
-the trimmed offset then stayed within 0 and 221.25 uV (CI run of commit
-6d7e199).
+the trimmed offset then stayed within 0 and 213.62 uV (CI run of commit
+e50583a).
