@@ -51,9 +51,12 @@ CI run of commit 6d7e199). The dcmean runs use 56% of it, 10,145 s. The
 characterisation's offset deck, which now reads the trim levels on
 transistors, takes about 37 s in each of the 88 calib, model and dcmean
 runs, about 3,300 s in all; model_sndr rose from 1006 s in the CI run of
-commit c03b9a5 to 2388 s and calib from 587 s to 1546 s. The faults and
-the ota1 configuration of that run had not ended when this table was
-written, so its whole-run CPU is not given here.
+commit c03b9a5 to 2388 s and calib from 587 s to 1546 s. All four
+planted faults of the modulator were caught (1239 s), the ota1
+configuration passed with its layout fault caught, and both read SIGNOFF
+PASS, exit 0. The whole `.ci/run` took 22,341 s of user and 374 s of
+system CPU (379 CPU-minutes) and 66 minutes on eight cores, so ci_time
+stays pending against 180 CPU-minutes.
 
 .. code-block:: text
 
